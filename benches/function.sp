@@ -1,0 +1,43 @@
+FARL whole circuit, power-up transient, settled taps and supply current
+.include $ROOT/benches/tapload.sp
+.include $ROOT/design/farl_core.sp
+.include $ROOT/design/farl.sp
+
+* supply: 10 us ramp behind 10 ohm
+Vsrc vsrc 0 pwl(0 0 10u {vdd})
+Rsrc vsrc vdd 10
+
+Xdut vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 farl
+
+* multiplier gates on every tap
+Xl1 w_p043 0 farl_tapload
+Xl2 w_p039 0 farl_tapload
+Xl3 w_p017 0 farl_tapload
+Xl4 w_0 0 farl_tapload
+Xl5 w_n097 0 farl_tapload
+Xl6 w_n318 0 farl_tapload
+
+.control
+set num_threads=1
+save v(vdd) v(xdut.va) v(w_p043) v(w_p039) v(w_p017) v(w_0) v(w_n097) v(w_n318) i(Vsrc)
+tran 0.2u 200u
+
+* settled values, mean of the last 20 us
+meas tran va_v avg v(xdut.va) from=180u to=200u
+meas tran idd avg i(Vsrc) from=180u to=200u
+meas tran p043 avg v(w_p043) from=180u to=200u
+meas tran p039 avg v(w_p039) from=180u to=200u
+meas tran p017 avg v(w_p017) from=180u to=200u
+meas tran z0 avg v(w_0) from=180u to=200u
+meas tran n097 avg v(w_n097) from=180u to=200u
+meas tran n318 avg v(w_n318) from=180u to=200u
+let idd_ua = -idd*1e6
+echo "idd_ua = $&idd_ua"
+echo "v_w_p043 = $&p043"
+echo "v_w_p039 = $&p039"
+echo "v_w_p017 = $&p017"
+echo "v_w_0 = $&z0"
+echo "v_w_n097 = $&n097"
+echo "v_w_n318 = $&n318"
+.endc
+.end

@@ -1,0 +1,91 @@
+* farl_mirrors: ladder source and sink, V0 reference leg, cascode bias
+.subckt farl_mirrors vdd vss pg pcas ltop lbot v0ref
+
+* Psrc, 3 core units (3/16 of a leg), cascoded into the ladder top
+XPS_1 ps pg vdd vdd farl_mirrors_punit
+XPS_2 ps pg vdd vdd farl_mirrors_punit
+XPS_3 ps pg vdd vdd farl_mirrors_punit
+XPSC ltop pcas ps vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Pref, the same 3 units and cascode, into Ndio
+XPR_1 pr pg vdd vdd farl_mirrors_punit
+XPR_2 pr pg vdd vdd farl_mirrors_punit
+XPR_3 pr pg vdd vdd farl_mirrors_punit
+XPRC nd pcas pr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Ndio and Nsnk, cascoded alike so the sink copies its diode at ss -20 C
+* bottom pair: 2 x w=5 l=20 at 0.2 uA/um, gm/ID 10.7, table nfet_01v8 tt L=20 VDS=0.6
+XND_1 nds nd vss vss farl_mirrors_nunit
+XND_2 nds nd vss vss farl_mirrors_nunit
+XNDC nd ncas nds vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNS_1 nss nd vss vss farl_mirrors_nunit
+XNS_2 nss nd vss vss farl_mirrors_nunit
+XNSC lbot ncas nss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* NMOS cascode bias, one unit into a long diode, about 0.85 V
+XPB_1 ncas pg vdd vdd farl_mirrors_punit
+XNCB ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* PMOS cascode bias, one unit mirrored down into an lvt diode, pcas about vdd - 1.1 V
+* kept off the cascoded branches, because a pcas made from Ndio never starts: with pcas high
+* the cascodes are off and no current reaches Ndio
+XPB_2 nbp pg vdd vdd farl_mirrors_punit
+XNPD nbp nbp vss vss farl_mirrors_nunit
+XNPB pcas nbp vss vss farl_mirrors_nunit
+XPCB pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Pv0, 8 units (5.4 uA) into Rv0 (136 units), filtered by 4 pF
+XPV_1 pv pg vdd vdd farl_mirrors_punit
+XPV_2 pv pg vdd vdd farl_mirrors_punit
+XPV_3 pv pg vdd vdd farl_mirrors_punit
+XPV_4 pv pg vdd vdd farl_mirrors_punit
+XPV_5 pv pg vdd vdd farl_mirrors_punit
+XPV_6 pv pg vdd vdd farl_mirrors_punit
+XPV_7 pv pg vdd vdd farl_mirrors_punit
+XPV_8 pv pg vdd vdd farl_mirrors_punit
+XPVC v0ref pcas pv vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRV_1 v0ref rv_1 vss farl_mirrors_r17
+XRV_2 rv_1 rv_2 vss farl_mirrors_r17
+XRV_3 rv_2 rv_3 vss farl_mirrors_r17
+XRV_4 rv_3 rv_4 vss farl_mirrors_r17
+XRV_5 rv_4 rv_5 vss farl_mirrors_r17
+XRV_6 rv_5 rv_6 vss farl_mirrors_r17
+XRV_7 rv_6 rv_7 vss farl_mirrors_r17
+XRV_8 rv_7 vss vss farl_mirrors_r17
+* 40 x 50 um MIM, corner near 240 kHz with Rv0
+XCV v0ref vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50
+
+* estimated wire loads, drop once drawn
+Cw_ps ps vss 10f
+Cw_pr pr vss 10f
+Cw_nd nd vss 10f
+Cw_pv pv vss 10f
+.ends farl_mirrors
+
+.subckt farl_mirrors_punit d g s b
+XM d g s b sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends farl_mirrors_punit
+
+.subckt farl_mirrors_nunit d g s b
+XM d g s b sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+.ends farl_mirrors_nunit
+
+.subckt farl_mirrors_r17 a b vss
+XR1 a n1 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XR2 n1 n2 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XR3 n2 n3 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XR4 n3 n4 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XR5 n4 n5 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XR6 n5 n6 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XR7 n6 n7 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XR8 n7 n8 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XR9 n8 n9 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XR10 n9 n10 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XR11 n10 n11 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XR12 n11 n12 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XR13 n12 n13 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XR14 n13 n14 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XR15 n14 n15 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XR16 n15 n16 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XR17 n16 b vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+.ends farl_mirrors_r17

@@ -1,0 +1,469 @@
+"""Figures from the benches' run.log and wrdata tables (noise.dat's column is onoise, or ngspice's own onoise_spectrum)."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from farl.ladder import TAPS, WEIGHTS
+
+
+class MeasureError(Exception):
+    """The data can't give a figure, so the run is void."""
+
+
+# running state of the core
+RUNNING = {
+    "va_v": (0.45, 0.95),
+    "idd_ua": (30.0, 200.0),
+    "span_mv": (300.0, 500.0),
+}
+
+SPAN_WEIGHT = -WEIGHTS["w_n318"]
+SPAN_NOMINAL = 0.4
+TEMP_RANGE = (-20.0, 85.0)
+
+# start-up
+TRIGGER_V = 1.62
+RUN_AFTER_T0 = 150e-6
+FINAL_WINDOW = 20e-6
+FLAT_FRACTION = 1e-3
+FINAL_SPAN = (0.380, 0.420)
+OP_AGREEMENT = 0.01
+SETTLE_BAND = 0.01
+VA_TOLERANCE = 5e-3
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+MEASURE_TAIL = re.compile(rf"(?:[ \t]+\w+=[ \t]*{NUMBER})*[ \t\r]*")
+
+SCALES = {"drift": "temp-sweep", "startup": "time", "stab": "frequency", "psrr": "frequency", "noise": "frequency"}
+
+
+# run.log
+
+def _log_value(name, value, tail, path):
+    # print writes a complex scalar with a zero imaginary part as "re,-0.000000e+00"
+    real = re.fullmatch(rf"({NUMBER})(?:,-?0\.0*e\+00)?", value)
+    if not real or not MEASURE_TAIL.fullmatch(tail):
+        raise MeasureError(f"{path.name}: {name} is not a number: {(value + tail).strip()!r}")
+    number = float(real[1])
+    if not np.isfinite(number):
+        raise MeasureError(f"{path.name}: {name} is not finite: {value!r}")
+    return number
+
+
+def read_log(path, names):
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error.strerror}") from None
+
+    values = {}
+    for name in names:
+        pattern = re.compile(rf"^[ \t]*(?:(?:const|[a-z]+\d+)\.)?{re.escape(name)}[ \t]*=[ \t]*(\S*)(.*)$", re.I | re.M)
+        found = {_log_value(name, match[1], match[2], path) for match in pattern.finditer(text)}
+        if not found:
+            raise MeasureError(f"{path.name} has no value for {name}")
+        if len(found) > 1:
+            shown = ", ".join(f"{each:g}" for each in sorted(found))
+            raise MeasureError(f"{path.name} gives {name} {len(found)} different values ({shown})")
+        values[name] = found.pop()
+    return values
+
+
+# wrdata tables
+
+def read_table(path):
+    path = Path(path)
+    try:
+        lines = path.read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error.strerror}") from None
+    while lines and not lines[-1].strip():
+        lines.pop()
+    if not lines:
+        raise MeasureError(f"{path.name} is empty")
+
+    names = lines[0].split()
+    if not names or re.fullmatch(NUMBER, names[0]):
+        raise MeasureError(f"{path.name} has no header line (wrdata needs wr_vecnames)")
+    if len(names) < 2:
+        raise MeasureError(f"{path.name} has a scale and no data column")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        cells = line.split()
+        if len(cells) != len(names):
+            raise MeasureError(f"{path.name} line {number} has {len(cells)} cells for {len(names)} names")
+        if not all(re.fullmatch(NUMBER, cell) for cell in cells):
+            raise MeasureError(f"{path.name} line {number} holds a cell that is not a number")
+        rows.append([float(cell) for cell in cells])
+    if len(rows) < 2:
+        raise MeasureError(f"{path.name} has {len(rows)} data rows, at least 2 are needed")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path.name} holds a number too large to be finite")
+    return names, data
+
+
+def _where(table, name):
+    return [index for index, each in enumerate(table[0]) if each == name]
+
+
+def column(table, name):
+    where = _where(table, name)
+    if not where:
+        raise MeasureError(f"no column {name} in {' '.join(table[0])}")
+    if len(where) != 1:
+        raise MeasureError(f"column {name} appears {len(where)} times, so it is not a real vector")
+    return table[1][:, where[0]]
+
+
+def complex_column(table, name):
+    where = _where(table, name)
+    if not where:
+        raise MeasureError(f"no column {name} in {' '.join(table[0])}")
+    if len(where) != 2 or where[1] != where[0] + 1:
+        raise MeasureError(f"column {name} is not one adjacent real and imaginary pair")
+    return table[1][:, where[0]] + 1j * table[1][:, where[1]]
+
+
+def scale(table, name):
+    if table[0][0] != name:
+        raise MeasureError(f"the scale is {table[0][0]}, not {name}")
+    return table[1][:, 0]
+
+
+# running state and taps
+
+def running_state(values):
+    for name, (low, high) in RUNNING.items():
+        if name not in values:
+            raise MeasureError(f"the running state needs {name}")
+        if not low <= values[name] <= high:
+            raise MeasureError(f"the core is not in its running state: {name} is {values[name]:g}, "
+                               f"outside {low:g} to {high:g}")
+
+
+def worst(values):
+    items = list(values.items()) if isinstance(values, dict) else list(enumerate(values))
+    if not items:
+        raise MeasureError("nothing to pick the worst of")
+    if not all(np.isfinite(value) for _, value in items):
+        raise MeasureError("a value to pick the worst of is not finite")
+    key, value = max(items, key=lambda item: abs(item[1]))
+    return key, value
+
+
+def tap_errors(v):
+    missing = [tap for tap in TAPS if tap not in v]
+    if missing:
+        raise MeasureError(f"no voltage for {', '.join(missing)}")
+    if not all(np.isfinite(v[tap]) for tap in TAPS):
+        raise MeasureError("a tap voltage is not finite")
+
+    v0 = v["w_0"]
+    span = v0 - v["w_n318"]
+    if not span > 0:
+        raise MeasureError(f"the span is {span * 1e3:g} mV, not positive")
+
+    others = [tap for tap in TAPS if tap != "w_0"]
+    errors = {tap: 100 * ((v[tap] - v0) - WEIGHTS[tap] / SPAN_WEIGHT * span) / span for tap in others}
+    function = {tap: 100 * (v[tap] - (v0 + WEIGHTS[tap] * SPAN_NOMINAL / SPAN_WEIGHT)) / SPAN_NOMINAL
+                for tap in others}
+    worst_tap, worst_error = worst(errors)
+    return {
+        "span_mv": span * 1e3,
+        "v0_mv": v0 * 1e3,
+        "errors": errors,
+        "worst_tap": worst_tap,
+        "tap_err_pct": abs(worst_error),
+        "func_err_pct": abs(worst(function)[1]),
+    }
+
+
+# drift
+
+def box_drift_ppm(temp, span, t_ref=27.0):
+    temp = np.asarray(temp, dtype=float)
+    span = np.asarray(span, dtype=float)
+    if temp.shape != span.shape or temp.ndim != 1:
+        raise MeasureError("temperature and span differ in shape")
+    if len(temp) < 3:
+        raise MeasureError(f"{len(temp)} temperatures, at least 3 are needed")
+    if np.any(np.diff(temp) <= 0):
+        raise MeasureError("the temperatures do not increase")
+    if not temp[0] <= t_ref <= temp[-1]:
+        raise MeasureError(f"{t_ref:g} C is outside the sweep ({temp[0]:g} to {temp[-1]:g} C)")
+
+    reference = np.interp(t_ref, temp, span)
+    if not reference > 0:
+        raise MeasureError(f"the span at {t_ref:g} C is not positive")
+    return (span.max() - span.min()) / reference / (temp[-1] - temp[0]) * 1e6
+
+
+# start-up
+
+def _increasing_time(t, *traces):
+    t = np.asarray(t, dtype=float)
+    traces = [np.asarray(trace, dtype=float) for trace in traces]
+    if any(trace.shape != t.shape for trace in traces) or t.ndim != 1 or len(t) < 2:
+        raise MeasureError("the traces differ in length or are too short")
+    if np.any(np.diff(t) < 0) or not t[-1] > t[0]:
+        raise MeasureError("time does not increase")
+    return t, traces
+
+
+def settled(t, y, window=FINAL_WINDOW):
+    """Time-weighted mean and peak-to-peak of y over the last window of the run."""
+    start = t[-1] - window
+    if start < t[0]:
+        raise MeasureError(f"the run is shorter than the {window * 1e6:g} us final window")
+    later = t > start
+    times = np.concatenate(([start], t[later]))
+    values = np.concatenate(([np.interp(start, t, y)], y[later]))
+    return np.trapezoid(values, times) / window, values.max() - values.min()
+
+
+def startup_time_us(t, vsrc, span, vdd_corner, span_op, va=None, va_op=None):
+    if (va is None) != (va_op is None):
+        raise MeasureError("the va trace and va_op go together")
+    t, (vsrc, span) = _increasing_time(t, vsrc, span)
+
+    # time origin on the source ramp
+    level = min(vdd_corner, TRIGGER_V)
+    # Compare with 1 uV of slack, because at ss_cold the ramp ends exactly at 1.62 V and the
+    # written value can round just below it.
+    reached = np.nonzero(vsrc >= level - 1e-6)[0]
+    if not reached.size:
+        raise MeasureError(f"the source never reaches {level:g} V")
+    first = reached[0]
+    if first == 0:
+        raise MeasureError(f"the source is at {level:g} V from the start, so there is no ramp")
+    fraction = np.clip((level - vsrc[first - 1]) / (vsrc[first] - vsrc[first - 1]), 0.0, 1.0)
+    t0 = t[first - 1] + fraction * (t[first] - t[first - 1])
+
+    # A deck that stops at exactly t0 + 150 us ends there only to rounding, so allow 1 ns.
+    if t[-1] < t0 + RUN_AFTER_T0 - 1e-9:
+        raise MeasureError(f"the run ends {(t[-1] - t0) * 1e6:.4g} us after t0, "
+                           f"less than {RUN_AFTER_T0 * 1e6:g} us")
+
+    # final span, void unless settled in the right state
+    final, ripple = settled(t, span)
+    if ripple > FLAT_FRACTION * abs(final):
+        raise MeasureError(f"the span moves {ripple * 1e3:.4g} mV over the last {FINAL_WINDOW * 1e6:g} us, "
+                           f"more than {FLAT_FRACTION * 100:g} % of final")
+    if not FINAL_SPAN[0] <= final <= FINAL_SPAN[1]:
+        raise MeasureError(f"the final span is {final * 1e3:.4g} mV, outside {FINAL_SPAN[0] * 1e3:g} "
+                           f"to {FINAL_SPAN[1] * 1e3:g} mV (a false state)")
+    if abs(final - span_op) > OP_AGREEMENT * abs(span_op):
+        raise MeasureError(f"the final span {final * 1e3:.4g} mV differs from the operating point's "
+                           f"{span_op * 1e3:.4g} mV by more than {OP_AGREEMENT * 100:g} %")
+    if va is not None:
+        _, (va,) = _increasing_time(t, va)
+        final_va = settled(t, va)[0]
+        if abs(final_va - va_op) > VA_TOLERANCE:
+            raise MeasureError(f"the final va {final_va:.4g} V differs from the operating point's "
+                               f"{va_op:.4g} V by more than {VA_TOLERANCE * 1e3:g} mV")
+
+    # last exit from the 1 % band
+    band = SETTLE_BAND * final
+    outside = np.abs(span - final) > band
+    if outside[-1]:
+        raise MeasureError("the span is outside 1 % of final at the end of the run")
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    edge = final + band if span[last] > final else final - band
+    crossing = t[last] + (edge - span[last]) * (t[last + 1] - t[last]) / (span[last + 1] - span[last])
+    return max(crossing - t0, 0.0) * 1e6
+
+
+# loop gain, rejection and noise
+
+def _sweep(freq, *responses):
+    freq = np.asarray(freq, dtype=float)
+    responses = [np.asarray(response) for response in responses]
+    if any(response.shape != freq.shape for response in responses) or freq.ndim != 1 or len(freq) < 2:
+        raise MeasureError("the frequency sweep and its responses differ in length or are too short")
+    if not freq[0] > 0 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("the frequencies are not positive and increasing")
+    return freq, responses
+
+
+def phase_margin_deg(freq, loop):
+    """(margin in degrees, unity-gain frequency in Hz) at the crossing with the least margin."""
+    freq, (loop,) = _sweep(freq, loop)
+    magnitude = np.abs(loop)
+    if not np.all(magnitude > 0):
+        raise MeasureError("the loop gain is zero at some frequency")
+    if not magnitude[0] > 1:
+        raise MeasureError(f"the loop gain is {magnitude[0]:.4g} at the lowest frequency, not above 1")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) > 30:
+        raise MeasureError(f"the loop phase starts at {phase[0]:.1f} deg, not near 0 (is the probe's sign wrong?)")
+
+    above = magnitude > 1
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if not crossings.size:
+        raise MeasureError("the loop gain never crosses 1 in the sweep")
+
+    log_freq = np.log10(freq)
+    log_magnitude = np.log10(magnitude)
+    results = []
+    for k in crossings:
+        fraction = -log_magnitude[k] / (log_magnitude[k + 1] - log_magnitude[k])
+        ugf = 10 ** (log_freq[k] + fraction * (log_freq[k + 1] - log_freq[k]))
+        margin = 180 + phase[k] + fraction * (phase[k + 1] - phase[k])
+        results.append((margin, ugf))
+    return min(results)
+
+
+def psrr_db(freq, h, at=None):
+    freq, (h,) = _sweep(freq, h)
+    magnitude = np.abs(h)
+    if not np.all(magnitude > 0):
+        raise MeasureError("the supply response is zero at some frequency")
+    if at is None:
+        if freq[0] > 10:
+            raise MeasureError(f"the sweep starts at {freq[0]:g} Hz, too high for a DC figure")
+        return -20 * np.log10(magnitude[0])
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"{at:g} Hz is outside the sweep ({freq[0]:g} to {freq[-1]:g} Hz)")
+    return -np.interp(np.log10(at), np.log10(freq), 20 * np.log10(magnitude))
+
+
+def integrated_noise_v(freq, density, f1=10.0, f2=1e6):
+    freq, (density,) = _sweep(freq, density)
+    density = density.astype(float)
+    # ngspice's decade sweeps can end a hair inside their limits
+    if freq[0] > f1 * (1 + 1e-6) or freq[-1] < f2 * (1 - 1e-6):
+        raise MeasureError(f"the sweep ({freq[0]:g} to {freq[-1]:g} Hz) does not cover {f1:g} to {f2:g} Hz")
+    if np.any(density < 0):
+        raise MeasureError("the noise density is negative somewhere")
+
+    power = density ** 2
+    inside = (freq > f1) & (freq < f2)
+    points = np.concatenate(([f1], freq[inside], [f2]))
+    values = np.concatenate(([np.interp(f1, freq, power)], power[inside], [np.interp(f2, freq, power)]))
+    return float(np.sqrt(np.trapezoid(values, points)))
+
+
+def snr_db(span_v, rms_v):
+    if not span_v > 0 or not rms_v > 0:
+        raise MeasureError(f"span {span_v:g} V and noise {rms_v:g} V rms must both be positive")
+    return 20 * np.log10(span_v / rms_v)
+
+
+# command line
+
+def _running_from_log(folder):
+    values = read_log(folder / "run.log", ["va_v", "idd_ua", "span_op_mv"])
+    running_state({"va_v": values["va_v"], "idd_ua": values["idd_ua"], "span_mv": values["span_op_mv"]})
+    return values
+
+
+def _table(folder, kind):
+    table = read_table(folder / f"{kind}.dat")
+    return table, scale(table, SCALES[kind])
+
+
+def _taps(folder):
+    names = ["va_v", "idd_ua"] + ["v_" + tap for tap in TAPS]
+    values = read_log(folder / "run.log", names)
+    result = tap_errors({tap: values["v_" + tap] for tap in TAPS})
+    running_state({"va_v": values["va_v"], "idd_ua": values["idd_ua"], "span_mv": result["span_mv"]})
+
+    figures = {name: result[name] for name in ("span_mv", "tap_err_pct", "func_err_pct", "v0_mv")}
+    for tap in ("w_p043", "w_p039", "w_p017", "w_n097"):
+        figures[f"tap_err_{tap[2:]}_pct"] = result["errors"][tap]
+    return figures
+
+
+def _drift(folder):
+    _running_from_log(folder)
+    table, temp = _table(folder, "drift")
+    span = column(table, "span")
+    if temp[0] > TEMP_RANGE[0] + 1e-6 or temp[-1] < TEMP_RANGE[1] - 1e-6:
+        raise MeasureError(f"the sweep ({temp[0]:g} to {temp[-1]:g} C) does not reach "
+                           f"{TEMP_RANGE[0]:g} and {TEMP_RANGE[1]:g} C")
+    low, high = RUNNING["span_mv"]
+    if np.any(span * 1e3 < low) or np.any(span * 1e3 > high):
+        raise MeasureError(f"the span leaves {low:g} to {high:g} mV somewhere in the sweep")
+    return {"drift_ppm": box_drift_ppm(temp, span)}
+
+
+def _startup(folder):
+    values = read_log(folder / "run.log", ["vdd_corner", "span_op_mv", "va_op_v"])
+    table, time = _table(folder, "startup")
+    span = column(table, "span")
+    t_start = startup_time_us(time, column(table, "vsrc"), span, values["vdd_corner"],
+                              values["span_op_mv"] * 1e-3, va=column(table, "va"), va_op=values["va_op_v"])
+    return {"t_start_us": t_start, "final_span_mv": settled(time, span)[0] * 1e3}
+
+
+def _stab(folder):
+    table, freq = _table(folder, "stab")
+    margin, ugf = phase_margin_deg(freq, complex_column(table, "loop"))
+    return {"pm_deg": margin, "ugf_khz": ugf * 1e-3}
+
+
+def _psrr(folder):
+    _running_from_log(folder)
+    table, freq = _table(folder, "psrr")
+    response = complex_column(table, "span")
+    return {"psrr_dc_db": psrr_db(freq, response), "psrr_100k_db": psrr_db(freq, response, at=1e5)}
+
+
+def _noise(folder):
+    values = _running_from_log(folder)
+    table, freq = _table(folder, "noise")
+    present = [name for name in ("onoise", "onoise_spectrum") if name in table[0]]
+    if len(present) != 1:
+        raise MeasureError("noise.dat needs exactly one of onoise and onoise_spectrum")
+    rms = integrated_noise_v(freq, column(table, present[0]))
+    return {"snr_db": snr_db(values["span_op_mv"] * 1e-3, rms), "noise_uv": rms * 1e6}
+
+
+KINDS = {"taps": _taps, "drift": _drift, "startup": _startup, "stab": _stab, "psrr": _psrr, "noise": _noise}
+
+# Notes go to stderr and hold no '=', because signoff reads every "name = number" line of a post
+# script's output as a figure.
+NOTES = {"noise": "note: snr_db and noise_uv are an estimate from .noise (small-signal noise at the operating point)"}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m farl.measure",
+                                     description="Print a bench's figures from run.log and KIND.dat.")
+    parser.add_argument("kind", choices=list(KINDS))
+    parser.add_argument("folder", nargs="?", help="the run's folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+
+    folder = args.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print(f"farl.measure {args.kind}: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+
+    try:
+        figures = KINDS[args.kind](Path(folder))
+        bad = [name for name, value in figures.items() if not np.isfinite(value)]
+        if bad:
+            raise MeasureError(f"{', '.join(bad)} came out not finite")
+    except MeasureError as error:
+        print(f"farl.measure {args.kind}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.6g}")
+    if args.kind in NOTES:
+        print(NOTES[args.kind], file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
