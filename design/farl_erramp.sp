@@ -8,16 +8,30 @@ XMT_2 tail pg vdd vdd farl_erramp_punit
 XMT_3 tail pg vdd vdd farl_erramp_punit
 XMT_4 tail pg vdd vdd farl_erramp_punit
 
-* input pair, 4 x w=12.5 l=20 a side, 1000 um2, weak inversion
-* offset 0.34 mV sigma a device from 10.89 mV um; vb on the diode side makes pg_amp rise with vb
-XMP1_1 f1 vb tail vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=20 ad=3.63 as=3.63 pd=25.58 ps=25.58
-XMP1_2 f1 vb tail vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=20 ad=3.63 as=3.63 pd=25.58 ps=25.58
-XMP1_3 f1 vb tail vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=20 ad=3.63 as=3.63 pd=25.58 ps=25.58
-XMP1_4 f1 vb tail vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=20 ad=3.63 as=3.63 pd=25.58 ps=25.58
-XMP2_1 f2 va tail vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=20 ad=3.63 as=3.63 pd=25.58 ps=25.58
-XMP2_2 f2 va tail vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=20 ad=3.63 as=3.63 pd=25.58 ps=25.58
-XMP2_3 f2 va tail vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=20 ad=3.63 as=3.63 pd=25.58 ps=25.58
-XMP2_4 f2 va tail vdd sky130_fd_pr__pfet_01v8_lvt w=12.5 l=20 ad=3.63 as=3.63 pd=25.58 ps=25.58
+* input pair, 10 x w=50 l=2 a side, 1000 um2, deep weak inversion at 2.7 nA/um
+* VSG 0.51 V at ss -20 C (table pfet_01v8_lvt ss L=2 VDS=0.6 at ID/W=3e-9, gm/ID 22), so the tail
+* keeps 0.3 V with va at 0.79 V and vdd at 1.62 V; an l=20 pair needs 0.82 V there and starves the tail
+* offset 0.34 mV sigma a side from 10.89 mV um; vb on the diode side makes pg_amp rise with vb
+XMP1_1 f1 vb tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMP1_2 f1 vb tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMP1_3 f1 vb tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMP1_4 f1 vb tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMP1_5 f1 vb tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMP1_6 f1 vb tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMP1_7 f1 vb tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMP1_8 f1 vb tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMP1_9 f1 vb tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMP1_10 f1 vb tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMP2_1 f2 va tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMP2_2 f2 va tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMP2_3 f2 va tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMP2_4 f2 va tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMP2_5 f2 va tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMP2_6 f2 va tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMP2_7 f2 va tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMP2_8 f2 va tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMP2_9 f2 va tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
+XMP2_10 f2 va tail vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * bias: 2 units into one NMOS diode (1.35 uA), 1 unit into the cascode diode
 XMB_1 nb pg vdd vdd farl_erramp_punit
