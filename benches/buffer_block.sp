@@ -41,6 +41,7 @@ set wr_singlescale
 set wr_vecnames
 
 * operating point
+* The stage currents read device probes, which keep their names only in a schematic run.
 op
 let out_v = v(out)
 let offset_uv = (v(out) - v(inp)) * 1e6

@@ -408,6 +408,7 @@ def _startup(folder):
 
 
 def _stab(folder):
+    _running_from_log(folder)
     table, freq = _table(folder, "stab")
     margin, ugf = phase_margin_deg(freq, complex_column(table, "loop"))
     return {"pm_deg": margin, "ugf_khz": ugf * 1e-3}

@@ -1,0 +1,34 @@
+FARL span against temperature, -20 to 85 C
+.include $ROOT/benches/tapload.sp
+.include $ROOT/design/farl_core.sp
+.include $ROOT/design/farl.sp
+
+Vsrc src 0 {vdd}
+Rsrc src vdd 10
+
+Xdut vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 farl
+Xl1 w_p043 0 farl_tapload
+Xl2 w_p039 0 farl_tapload
+Xl3 w_p017 0 farl_tapload
+Xl4 w_0 0 farl_tapload
+Xl5 w_n097 0 farl_tapload
+Xl6 w_n318 0 farl_tapload
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let va_v = v(xdut.va)
+let idd_ua = -i(Vsrc)*1e6
+let span_op_mv = (v(w_0) - v(w_n318))*1e3
+echo "va_v = $&va_v"
+echo "idd_ua = $&idd_ua"
+echo "span_op_mv = $&span_op_mv"
+
+* every point of the sweep must stay in the running state, the post checks the span
+dc temp -20 85 2.5
+let span = v(w_0) - v(w_n318)
+wrdata drift.dat span
+.endc
+.end
