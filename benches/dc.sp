@@ -23,6 +23,7 @@ let va_v = v(xdut.va)
 let idd_ua = -i(Vsrc)*1e6
 echo "va_v = $&va_v"
 echo "idd_ua = $&idd_ua"
+echo "v0ref_v = $&v(xdut.v0ref)"
 echo "v_w_p043 = $&v(w_p043)"
 echo "v_w_p039 = $&v(w_p039)"
 echo "v_w_p017 = $&v(w_p017)"

@@ -1,16 +1,38 @@
-* farl_startup: pulls pg low until va passes its release threshold
+* farl_startup: kicks pg low until va passes a pnp replica biased from pg
 .subckt farl_startup vdd vss pg va
 
-* always-on pull-up, about 0.2 uA; the only current left once released
-XMS1 sx vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* replica: one core unit from pg into four pnp, so vrep sits near VBE1 - VT ln 26 (85 mV down)
+XPR vrep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XQR1 vss vss vrep sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQR2 vss vss vrep sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQR3 vss vss vrep sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQR4 vss vss vrep sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* va sense: the pull-up loses once va is near a running VBE
-* an nfet threshold falls with temperature roughly as VBE does, so the release point tracks it
-XMS2 sx va vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail: a core unit once running, a long always-on pfet (some nA to 0.3 uA) at zero current
+* the unit keeps every node of the comparator at a well-defined current, which the
+* operating point needs to converge at ss -20 C
+XPT tail pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS1 tail vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* comparator, va side twice as wide: with both inputs equal, as at zero current, it asks for a kick
+* the release point is then about vrep + 25 mV, 60 mV under a running va and 50 mV over a
+* false state held by 3-sigma offset
+XMS4A d1 va tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS4B d1 va tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS5 d2 vrep tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNA d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNB d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* inverter, loaded like the tail; sx high asks for the kick
+XPI sx pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMS7 sx vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS6 sx d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * kick
 XMS3 pg sx vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads, drop once drawn
 Cw_sx sx vss 5f
+Cw_d2 d2 vss 5f
+Cw_vrep vrep vss 5f
 .ends farl_startup

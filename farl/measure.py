@@ -362,7 +362,19 @@ def snr_db(span_v, rms_v):
 
 # command line
 
+def converged_in_dc(path):
+    """ngspice falls back to a transient 'op' when Newton fails, and that one need not have
+    settled on the core's slow pg node, so such an operating point voids the run."""
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error.strerror}") from None
+    if "Transient op started" in text:
+        raise MeasureError("the operating point did not converge in DC and came from ngspice's transient fallback")
+
+
 def _running_from_log(folder):
+    converged_in_dc(folder / "run.log")
     values = read_log(folder / "run.log", ["va_v", "idd_ua", "span_op_mv"])
     running_state({"va_v": values["va_v"], "idd_ua": values["idd_ua"], "span_mv": values["span_op_mv"]})
     return values
@@ -375,6 +387,7 @@ def _table(folder, kind):
 
 def _taps(folder):
     names = ["va_v", "idd_ua"] + ["v_" + tap for tap in TAPS]
+    converged_in_dc(folder / "run.log")
     values = read_log(folder / "run.log", names)
     result = tap_errors({tap: values["v_" + tap] for tap in TAPS})
     running_state({"va_v": values["va_v"], "idd_ua": values["idd_ua"], "span_mv": result["span_mv"]})
@@ -399,6 +412,7 @@ def _drift(folder):
 
 
 def _startup(folder):
+    converged_in_dc(folder / "run.log")
     values = read_log(folder / "run.log", ["vdd_corner", "span_op_mv", "va_op_v"])
     table, time = _table(folder, "startup")
     span = column(table, "span")
