@@ -28,8 +28,9 @@ XPI sx pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 
 XMS7 sx vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS6 sx d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* kick
-XMS3 pg sx vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* kick, a few uA at most: enough to beat the amplifier in the low-current state, where its
+* bias is halved, and weak enough that the amplifier wins in any high-current state
+XMS3 pg sx vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads, drop once drawn
 Cw_sx sx vss 5f
