@@ -20,6 +20,7 @@ XM1_14 m1 pg vdd vdd farl_bgcore_punit
 XM1_15 m1 pg vdd vdd farl_bgcore_punit
 XM1_16 m1 pg vdd vdd farl_bgcore_punit
 * cascode keeps M1 and M2 at equal VDS, so va = vb sets equal currents
+* gm/ID 10.8 at 0.68 uA/um, table pfet_01v8_lvt tt L=1 VDS=0.6; VSG 0.61 V leaves M1 0.4 V
 XMC1 va pcas m1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * M2 leg, same as M1

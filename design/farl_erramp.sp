@@ -39,6 +39,7 @@ XMB_2 nb pg vdd vdd farl_erramp_punit
 XMND nb nb vss vss farl_erramp_nunit
 XMB_3 nc pg vdd vdd farl_erramp_punit
 * long and narrow so ncas sits a threshold above the fold nodes' 0.2 V
+* VGS 0.74 V at 0.68 uA/um, table nfet_01v8 tt L=8 VDS=0.6
 XMNCD nc nc vss vss sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fold sinks, 2 NMOS units a side (2.7 uA): half from the pair, half through the cascodes
@@ -47,11 +48,12 @@ XMN1_2 f1 nb vss vss farl_erramp_nunit
 XMN2_1 f2 nb vss vss farl_erramp_nunit
 XMN2_2 f2 nb vss vss farl_erramp_nunit
 
-* NMOS cascodes
+* NMOS cascodes, gm/ID 19.9 at 0.27 uA/um, table nfet_01v8 tt L=2 VDS=0.6
 XMNC1 x1 nc f1 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMNC2 pg_amp nc f2 vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * PMOS load, cascoded mirror with its gate on x1
+* cascodes at gm/ID 12.9 and 0.34 uA/um, table pfet_01v8_lvt tt L=1 VDS=0.6
 XML1_1 l1 x1 vdd vdd farl_erramp_punit
 XML1_2 l1 x1 vdd vdd farl_erramp_punit
 XML2_1 l2 x1 vdd vdd farl_erramp_punit
@@ -71,7 +73,7 @@ Cw_out pg_amp vss 20f
 XM d g s b sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends farl_erramp_punit
 
-* gm/ID 10.7 at 0.2 uA/um, table nfet_01v8 tt L=20 VDS=0.6; vdsat 0.17 V
+* gm/ID 10.9 at 0.19 uA/um, table nfet_01v8 tt L=20 VDS=0.6; vdsat 0.16 V
 .subckt farl_erramp_nunit d g s b
 XM d g s b sky130_fd_pr__nfet_01v8 w=7 l=20 ad=2.03 as=2.03 pd=14.58 ps=14.58
 .ends farl_erramp_nunit

@@ -5,6 +5,7 @@
 XPS_1 ps pg vdd vdd farl_mirrors_punit
 XPS_2 ps pg vdd vdd farl_mirrors_punit
 XPS_3 ps pg vdd vdd farl_mirrors_punit
+* cascodes at gm/ID 11.7 and 0.5 uA/um, table pfet_01v8_lvt tt L=1 VDS=0.6
 XPSC ltop pcas ps vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Pref, the same 3 units and cascode, into Ndio
@@ -17,12 +18,13 @@ XPRC nd pcas pr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 * bottom pair: 2 x w=5 l=20 at 0.2 uA/um, gm/ID 10.7, table nfet_01v8 tt L=20 VDS=0.6
 XND_1 nds nd vss vss farl_mirrors_nunit
 XND_2 nds nd vss vss farl_mirrors_nunit
+* cascodes at gm/ID 18.5 and 0.4 uA/um, table nfet_01v8 tt L=2 VDS=0.6
 XNDC nd ncas nds vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XNS_1 nss nd vss vss farl_mirrors_nunit
 XNS_2 nss nd vss vss farl_mirrors_nunit
 XNSC lbot ncas nss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* NMOS cascode bias, one unit into a long diode, about 0.85 V
+* NMOS cascode bias, one unit into a long diode, VGS 0.74 V at tt (table nfet_01v8 tt L=8 VDS=0.6)
 XPB_1 ncas pg vdd vdd farl_mirrors_punit
 XNCB ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -32,6 +34,7 @@ XNCB ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 p
 XPB_2 nbp pg vdd vdd farl_mirrors_punit
 XNPD nbp nbp vss vss farl_mirrors_nunit
 XNPB pcas nbp vss vss farl_mirrors_nunit
+* diode VSG 1.0 V at 0.34 uA/um, table pfet_01v8_lvt tt L=20 VDS=0.6
 XPCB pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Pv0, 8 units (5.4 uA) into Rv0 (136 units), filtered by 4 pF
@@ -43,6 +46,7 @@ XPV_5 pv pg vdd vdd farl_mirrors_punit
 XPV_6 pv pg vdd vdd farl_mirrors_punit
 XPV_7 pv pg vdd vdd farl_mirrors_punit
 XPV_8 pv pg vdd vdd farl_mirrors_punit
+* gm/ID 10.8 at 0.68 uA/um, table pfet_01v8_lvt tt L=1 VDS=0.6
 XPVC v0ref pcas pv vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRV_1 v0ref rv_1 vss farl_mirrors_r17
 XRV_2 rv_1 rv_2 vss farl_mirrors_r17

@@ -17,6 +17,7 @@ XMS1 tail vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4
 * comparator, va side twice as wide: with both inputs equal, as at zero current, it asks for a kick
 * the release point is then about vrep + 25 mV, 60 mV under a running va and 50 mV over a
 * false state held by 3-sigma offset
+* weak inversion at 0.05 uA/um, gm/ID 14, table pfet_01v8_lvt tt L=4 VDS=0.6
 XMS4A d1 va tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS4B d1 va tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS5 d2 vrep tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -22,6 +22,9 @@ UNIT_L = 4.15
 ROWS, COLUMNS = 8, 23
 DUMMIES = (ROWS + 2) * (COLUMNS + 2) - ROWS * COLUMNS
 
+# a tap's route out of the array
+TAP_WIRE = "20f"
+
 
 def units_below_v0():
     return sum(SEGMENTS[TAPS.index("w_0"):])
@@ -58,6 +61,10 @@ def netlist():
     lines.append(f"* dummy ring, {DUMMIES} units")
     for dummy in range(1, DUMMIES + 1):
         lines.append(f"XRD{dummy} vss vss vss sky130_fd_pr__res_high_po w={UNIT_W} l={UNIT_L}")
+    lines.append("")
+    lines.append("* estimated wire loads, drop once drawn")
+    for tap in TAPS:
+        lines.append(f"Cw_{tap} {tap} vss {TAP_WIRE}")
     lines.append(".ends farl_ladder")
     return "\n".join(lines) + "\n"
 

@@ -346,6 +346,16 @@ def test_cli_dead_core_fails(tmp_path):
     assert done.stdout == ""
 
 
+def test_cli_transient_fallback_fails(tmp_path):
+    text = (CASES / "measure_taps.log").read_text()
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n"
+                                      "Note: Transient op finished successfully\n" + text)
+    done = run_cli("taps", tmp_path)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert "transient" in done.stderr
+
+
 def test_cli_missing_dat_fails(tmp_path):
     (tmp_path / "run.log").write_text("va_v = 0.63\nidd_ua = 61.3\nspan_op_mv = 400.1\n")
     done = run_cli("drift", tmp_path)

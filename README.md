@@ -62,12 +62,35 @@ the sizes are in `design/gmid/`, swept by `farl/gmid.py`.
 
 ## Results
 
-Figures from `signoff run signoff/farl.toml` in CI, on the schematic (nothing is
+Figures from `signoff run signoff/farl.toml`, run by `.ci/run` on a clean clone on
+2026-12-22 (its spec/table.md), on the schematic (nothing is
 drawn yet). Corners are tt (27 C, 1.8 V), ss_cold (slow, -20 C, 1.62 V, high
 resistors) and ff_hot (fast, 85 C, 1.98 V, low resistors). Mismatch rows are the
 mean plus or minus 3 sigma of 30 fixed-seed samples.
 
-RESULTS_TABLE
+| row | figure | limit | worst | where |
+|---|---|---|---|---|
+| function_tt | Whole circuit after power-up, worst tap against its nominal level | at most 5.5 % | 0.749 % | tt |
+| function | the same at every corner | at most 5.5 % | 0.794 % | ss_cold |
+| span | Span, 3 sigma of 30 samples | 380 to 420 mV | 391.8 to 414.8 mV | ff_hot, ss_cold |
+| tap_err | Worst tap error, 3 sigma of 30 samples | at most 0.5 % of span | 0.250 % | ss_cold |
+| drift | Span drift, box method, -20 to 85 C | at most 60 ppm/C | 19.4 ppm/C | ss_cold |
+| psrr_dc | Span rejection of supply at DC | at least 45 dB | 63.9 dB | ss_cold |
+| snr | Span over noise, 10 Hz to 1 MHz (estimate from .noise) | at least 60 dB | 64.7 dB | ss_cold |
+| startup | Span within 1 % after the supply reaches 1.62 V (12 cases) | at most 50 us | 12.3 us | ss_cold, 10 us ramp, 85 C |
+| idd | Supply current, settled | at most 120 uA | 64.0 uA | tt |
+| stab_core | Core loop phase margin | at least 45 deg | 78.5 deg | ss_cold |
+| stab_buf | V0 buffer loop phase margin | at least 45 deg | 72.4 deg | ff_hot |
+| model_agree | Model against transistors, span over temperature | at most 0.3 % | not built |  |
+| drift_mismatch (stretch) | Span drift, 3 sigma of 30 samples | at most 100 ppm/C | 49.8 ppm/C | tt |
+| psrr_100k (stretch) | Span rejection of supply at 100 kHz | at least 30 dB | 28.3 dB, missed | ss_cold |
+| zc_shift (stretch) | Zero-crossing shift of a step edge | none | not built |  |
+| v0 (project) | V0 after power-up | 873 to 927 mV | 899.2 to 901.8 mV | ff_hot, ss_cold |
+| function_mismatch (project) | Power-up with mismatch, every one of 30 samples | at most 5.5 % | 2.98 % | ss_cold, sample 24 |
+| tap_err_p043 (project) | Signed error of w_p043, 3 sigma | -0.5 to 0.5 % | -0.140 to 0.291 % | ss_cold |
+| tap_err_p039 (project) | Signed error of w_p039, 3 sigma | -0.5 to 0.5 % | -0.138 to 0.255 % | ss_cold |
+| tap_err_p017 (project) | Signed error of w_p017, 3 sigma | -0.5 to 0.5 % | -0.038 to 0.170 % | ss_cold |
+| tap_err_n097 (project) | Signed error of w_n097, 3 sigma | -0.5 to 0.5 % | -0.066 to 0.217 % | ss_cold |
 
 ## Using it
 
