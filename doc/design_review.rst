@@ -66,9 +66,10 @@ Findings on the plan
        unlucky seed set fails.
      - risks tap_err
      - Psrc and Pref are 3 core units each (pfet_01v8_lvt w=8 l=20, strong
-       inversion), Ndio and Nsnk 2 x nfet_01v8 w=5 l=20. The estimate is
-       0.5 % sigma for the ratio, above the plan's 0.45 %, and the tap rows
-       still hold with mismatch.
+       inversion), Ndio and Nsnk 2 x nfet_01v8 w=5 l=20. In the CI run's 30
+       ss_cold samples w_p043's error has a sigma of 0.072 % of span, which
+       bounds sigma(I_src / I_sink) at 0.53 %, above the plan's 0.45 %. The
+       tap rows hold with mismatch all the same (w_p043 reaches 0.29 %).
      - rows tap_err, tap_err_p043 and tap_err_p039 at every corner
      - met; the ratio itself is not printed
    * - DR7
