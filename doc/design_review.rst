@@ -117,10 +117,10 @@ Cases from the second reading
      - breaks function
      - It held: sample 8 at ss_cold sat at va = 0.649 V. The start-up now
        compares va with a pnp replica and tracks VBE1 (doc/failures).
-     - project row function_mismatch (power-up, 30 samples, every corner); dc
-       rows with 30 samples
-     - fixed; forced 3-sigma offsets of both signs not built (pending
-       ``startup_offset``)
+     - project row function_mismatch (power-up, 30 samples, every corner);
+       ``tests/test_offset_startup.py`` (power-up with +-4.5 mV forced on the
+       pair, both temperature ends, every corner)
+     - fixed; all 12 forced cases start within 13.2 us
    * - R2
      - The start-up bench passes a core that settles in a false state.
      - breaks startup

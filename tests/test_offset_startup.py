@@ -1,0 +1,153 @@
+import math
+import re
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from farl.measure import FINAL_SPAN, RUNNING, read_log
+from spice_copy import (NGSPICE_SECONDS, PARALLEL, ROOT, bench_table, build_deck, copy_design, figures, kit_root,
+                        run_deck, show)
+
+CORNERS = ["tt", "ss_cold", "ff_hot"]
+TEMPS = [-20, 85]
+
+# 3 sigma of the loop's input offset. We take 1.5 mV sigma, from the pair's 0.5 mV and the M1/M2
+# current mismatch through R1 (0.22 % of 5.7 uA into 113 kOhm, about 1.4 mV).
+OFFSETS_MV = [4.5, -4.5]
+
+RAMP_US = 10
+
+PAIR = re.compile(r"^(XMP2_\d+ f2 )va( tail vdd .*)$")
+PAIR_COUNT = 10
+OFFSET_SOURCE = ["* deliberate test fault: a source in series with the pair's va input forces an input offset",
+                 "Vos va_os va {vos}"]
+
+
+# corners and limit from the locked rows
+
+def limits():
+    return tomllib.loads((ROOT / "signoff" / "farl.limits.toml").read_text())
+
+
+def corner_table():
+    found = {corner["name"]: corner for corner in limits().get("corner", [])}
+    missing = [name for name in CORNERS if name not in found]
+    assert not missing, f"signoff/farl.limits.toml has no corner {', '.join(missing)}"
+    return {name: found[name] for name in CORNERS}
+
+
+def start_up_limit_us():
+    rows = [row for row in limits().get("spec", []) if row.get("figure") == "startup.t_start_us"]
+    assert len(rows) == 1 and "max" in rows[0], f"signoff/farl.limits.toml holds {len(rows)} rows for startup.t_start_us"
+    return float(rows[0]["max"])
+
+
+# corner models, the same list the tool writes
+
+def corner_models(corner):
+    combined = kit_root() / "libs.tech" / "combined"
+    process = corner["process"]
+    res = corner.get("res", "nom")
+    cap = corner.get("cap", "nom")
+    rescap = f"res_{'typical' if res == 'nom' else res}__cap_{'typical' if cap == 'nom' else cap}"
+
+    files = [combined / "continuous" / f"parameters_fet_{process}.spice",
+             combined / "continuous" / f"parameters_res_{res}.spice",
+             combined / "continuous" / f"parameters_cap_{cap}.spice"]
+    files += [combined / "continuous" / f"models_{group}.spice"
+              for group in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [combined / "corners" / f"{process}.spice",
+              combined / "corners" / process / "specialized_cells.spice",
+              combined / "rescap" / f"{rescap}.spice",
+              combined / "rescap" / f"{rescap}__lin.spice"]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing:
+        pytest.fail(f"kit files missing: {', '.join(missing)}")
+
+    # nominal models, mismatch off
+    switches = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+                ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    return switches + [f".include {path}" for path in files]
+
+
+# copy of the design with the forced offset
+
+def force_offset(copy):
+    path = copy / "design" / "farl_erramp.sp"
+    lines = path.read_text().splitlines()
+    hits = []
+    for index, line in enumerate(lines):
+        match = PAIR.match(line)
+        if match:
+            lines[index] = f"{match[1]}va_os{match[2]}"
+            hits.append(index)
+    assert len(hits) == PAIR_COUNT, f"{path.name}: the offset patch applied {len(hits)} times, expected {PAIR_COUNT}"
+    lines[hits[-1] + 1:hits[-1] + 1] = OFFSET_SOURCE
+    path.write_text("\n".join(lines) + "\n")
+
+
+# cases
+
+def case_name(corner, temp, offset_mv):
+    return f"{corner}_temp{temp}_vos{offset_mv:+g}mV"
+
+
+CASES = [(corner, temp, offset_mv) for corner in CORNERS for temp in TEMPS for offset_mv in OFFSETS_MV]
+
+
+def header(corner_name, corner, temp, offset_mv, models):
+    return [f"* startup under test_offset_startup, {corner_name}, {temp} C, offset {offset_mv:+g} mV",
+            *models,
+            ".option seed=1",
+            f".temp {temp}",
+            f".param vdd={corner['vdd']:g} ramp_us={RAMP_US} vos={offset_mv * 1e-3:g}"]
+
+
+def run_cases(base, patches=()):
+    table, cells = bench_table(["startup"])
+    deck, kind = table["startup"]
+    corners = corner_table()
+    models = {name: corner_models(corner) for name, corner in corners.items()}
+
+    copy = base / "copy"
+    copy_design(copy, [deck])
+    force_offset(copy)
+    for patch in patches:
+        patch(copy)
+
+    def run_case(case):
+        corner, temp, offset_mv = case
+        name = case_name(*case)
+        folder = base / "runs" / name
+        build_deck(copy, deck, cells, header(corner, corners[corner], temp, offset_mv, models[corner]), folder)
+        return run_deck(name, folder, kind)
+
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        jobs = {case: pool.submit(run_case, case) for case in CASES}
+        return {case: job.result() for case, job in jobs.items()}
+
+
+@pytest.fixture(scope="module")
+def offset_runs(tmp_path_factory):
+    return run_cases(tmp_path_factory.mktemp("offset_startup"))
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("case", CASES, ids=[case_name(*case) for case in CASES])
+def test_start_up_beats_offset(offset_runs, case):
+    result = offset_runs[case]
+    assert not result.get("timeout"), f"{result['name']}: ngspice ran past {NGSPICE_SECONDS} s"
+    assert result["ngspice_rc"] == 0, show(result)
+    assert result["rc"] == 0, show(result)
+
+    found = figures(result["stdout"])
+    assert {"t_start_us", "final_span_mv"} <= found.keys(), show(result)
+    assert all(math.isfinite(value) for value in found.values()), show(result)
+    assert found["t_start_us"] <= start_up_limit_us(), show(result)
+    assert FINAL_SPAN[0] * 1e3 <= found["final_span_mv"] <= FINAL_SPAN[1] * 1e3, show(result)
+
+    # the operating point the post compares against is the running state, not the low-current one
+    va_op = read_log(result["folder"] / "run.log", ["va_op_v"])["va_op_v"]
+    low, high = RUNNING["va_v"]
+    assert low <= va_op <= high, f"va_op_v = {va_op:g}\n{show(result)}"
