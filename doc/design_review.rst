@@ -33,7 +33,9 @@ Findings on the plan
      - An lvt pair of 300 um2 gives 2.2 % of span at 3 sigma.
      - breaks span
      - Pair of 1000 um2 a side (10 x w=50 l=2), 8 pF on va and vb in the
-       stability run.
+       stability run. The forced-offset test measured dspan/dVos at 3.76, not
+       3.2, so a 4.5 mV offset alone takes ss_cold to 419.9 mV. The 30 samples
+       hold with room (3 sigma at 414.8 mV).
      - rows span (30 samples, every corner), stab_core
      - met
    * - DR3
