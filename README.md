@@ -62,8 +62,8 @@ the sizes are in `design/gmid/`, swept by `farl/gmid.py`.
 
 ## Results
 
-Figures from `signoff run signoff/farl.toml`, run by `.ci/run` on a clean clone on
-2026-12-22 (its spec/table.md), on the schematic (nothing is
+Figures from `signoff run signoff/farl.toml`, run by `.ci/run` on a clean clone of
+commit bcd569a on 2026-12-22 (its spec/table.md), on the schematic (nothing is
 drawn yet). Corners are tt (27 C, 1.8 V), ss_cold (slow, -20 C, 1.62 V, high
 resistors) and ff_hot (fast, 85 C, 1.98 V, low resistors). Mismatch rows are the
 mean plus or minus 3 sigma of 30 fixed-seed samples.
@@ -71,7 +71,7 @@ mean plus or minus 3 sigma of 30 fixed-seed samples.
 | row | figure | limit | worst | where |
 |---|---|---|---|---|
 | function_tt | Whole circuit after power-up, worst tap against its nominal level | at most 5.5 % | 0.749 % | tt |
-| function | the same at every corner | at most 5.5 % | 0.794 % | ss_cold |
+| function | the same at every corner | at most 5.5 % | 0.795 % | ss_cold |
 | span | Span, 3 sigma of 30 samples | 380 to 420 mV | 391.8 to 414.8 mV | ff_hot, ss_cold |
 | tap_err | Worst tap error, 3 sigma of 30 samples | at most 0.5 % of span | 0.250 % | ss_cold |
 | drift | Span drift, box method, -20 to 85 C | at most 60 ppm/C | 19.4 ppm/C | ss_cold |
@@ -80,7 +80,7 @@ mean plus or minus 3 sigma of 30 fixed-seed samples.
 | startup | Span within 1 % after the supply reaches 1.62 V (12 cases) | at most 50 us | 12.3 us | ss_cold, 10 us ramp, 85 C |
 | idd | Supply current, settled | at most 120 uA | 64.0 uA | tt |
 | stab_core | Core loop phase margin | at least 45 deg | 78.5 deg | ss_cold |
-| stab_buf | V0 buffer loop phase margin | at least 45 deg | 72.4 deg | ff_hot |
+| stab_buf | V0 buffer loop phase margin | at least 45 deg | 72.3 deg | ff_hot |
 | model_agree | Model against transistors, span over temperature | at most 0.3 % | not built |  |
 | drift_mismatch (stretch) | Span drift, 3 sigma of 30 samples | at most 100 ppm/C | 49.8 ppm/C | tt |
 | psrr_100k (stretch) | Span rejection of supply at 100 kHz | at least 30 dB | 28.3 dB, missed | ss_cold |
@@ -98,6 +98,9 @@ Two commands set up a fresh machine and check it:
 
     make          # Python packages, then the whole circuit at typical: taps, span and tap errors
     make check    # pytest, then `signoff run` on every configuration in signoff/
+
+The whole of `.ci/run` (packages, pytest and `signoff run`) took 2 min 9 s on 8
+cores in the run above.
 
 The project needs the sign-off command `signoff` (`signoff help`), ngspice 45 and
 the sky130A kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from
