@@ -374,7 +374,6 @@ def converged_in_dc(path):
 
 
 def _running_from_log(folder):
-    converged_in_dc(folder / "run.log")
     values = read_log(folder / "run.log", ["va_v", "idd_ua", "span_op_mv"])
     running_state({"va_v": values["va_v"], "idd_ua": values["idd_ua"], "span_mv": values["span_op_mv"]})
     return values
@@ -387,7 +386,6 @@ def _table(folder, kind):
 
 def _taps(folder):
     names = ["va_v", "idd_ua"] + ["v_" + tap for tap in TAPS]
-    converged_in_dc(folder / "run.log")
     values = read_log(folder / "run.log", names)
     result = tap_errors({tap: values["v_" + tap] for tap in TAPS})
     running_state({"va_v": values["va_v"], "idd_ua": values["idd_ua"], "span_mv": result["span_mv"]})
@@ -412,7 +410,6 @@ def _drift(folder):
 
 
 def _startup(folder):
-    converged_in_dc(folder / "run.log")
     values = read_log(folder / "run.log", ["vdd_corner", "span_op_mv", "va_op_v"])
     table, time = _table(folder, "startup")
     span = column(table, "span")
@@ -465,6 +462,7 @@ def main(argv=None):
         return 1
 
     try:
+        converged_in_dc(Path(folder) / "run.log")
         figures = KINDS[args.kind](Path(folder))
         bad = [name for name, value in figures.items() if not np.isfinite(value)]
         if bad:
