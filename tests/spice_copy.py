@@ -122,3 +122,9 @@ def show(result):
     return (f"{result['name']}: post exit {result.get('rc')}, ngspice exit {result.get('ngspice_rc')}\n"
             f"stdout: {result.get('stdout', '').strip()!r}\nstderr: {result.get('stderr', '').strip()!r}\n"
             f"run folder {result['folder']}")
+
+
+def assert_ran_clean(result):
+    assert not result.get("timeout"), f"{result['name']}: ngspice ran past {NGSPICE_SECONDS} s"
+    assert result["ngspice_rc"] == 0, show(result)
+    assert result["rc"] == 0, show(result)

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from farl.measure import RUNNING, read_log
-from spice_copy import (NGSPICE_SECONDS, PARALLEL, bench_table, build_deck, copy_design, figures, kit_models,
+from spice_copy import (assert_ran_clean, NGSPICE_SECONDS, PARALLEL, bench_table, build_deck, copy_design, figures, kit_models,
                         run_deck, show)
 
 BENCHES = ["function", "dc", "drift", "psrr", "noise", "startup", "stab_core", "stab_buf"]
@@ -76,9 +76,7 @@ def clean_runs(tmp_path_factory):
 @pytest.mark.parametrize("bench", BENCHES)
 def test_clean_copy_gives_figures(clean_runs, bench):
     result = clean_runs[bench]
-    assert not result.get("timeout"), f"{bench}: ngspice ran past {NGSPICE_SECONDS} s"
-    assert result["ngspice_rc"] == 0, show(result)
-    assert result["rc"] == 0, show(result)
+    assert_ran_clean(result)
 
     found = figures(result["stdout"])
     lines = [line for line in result["stdout"].splitlines() if line.strip()]

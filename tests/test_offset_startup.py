@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 import pytest
 
 from farl.measure import FINAL_SPAN, RUNNING, read_log
-from spice_copy import (NGSPICE_SECONDS, PARALLEL, ROOT, bench_table, build_deck, copy_design, figures, kit_root,
+from spice_copy import (assert_ran_clean, PARALLEL, ROOT, bench_table, build_deck, copy_design, figures, kit_root,
                         run_deck, show)
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -137,9 +137,7 @@ def offset_runs(tmp_path_factory):
 @pytest.mark.parametrize("case", CASES, ids=[case_name(*case) for case in CASES])
 def test_start_up_beats_offset(offset_runs, case):
     result = offset_runs[case]
-    assert not result.get("timeout"), f"{result['name']}: ngspice ran past {NGSPICE_SECONDS} s"
-    assert result["ngspice_rc"] == 0, show(result)
-    assert result["rc"] == 0, show(result)
+    assert_ran_clean(result)
 
     found = figures(result["stdout"])
     assert {"t_start_us", "final_span_mv"} <= found.keys(), show(result)
