@@ -14,6 +14,12 @@ Xl4 w_0 0 farl_tapload
 Xl5 w_n097 0 farl_tapload
 Xl6 w_n318 0 farl_tapload
 
+* ladder probes, no DC current
+Iend_top 0 w_p043 dc 0 ac 0
+Imid_top 0 w_p017 dc 0 ac 0
+Iend_bottom w_n318 0 dc 0 ac 0
+Imid_bottom w_n097 0 dc 0 ac 0
+
 .control
 set num_threads=1
 op
@@ -30,5 +36,38 @@ echo "v_w_p017 = $&v(w_p017)"
 echo "v_w_0 = $&v(w_0)"
 echo "v_w_n097 = $&v(w_n097)"
 echo "v_w_n318 = $&v(w_n318)"
+
+* The post takes Isrc/Isink from the ladder currents above and below w_0, and needs each string's
+* own resistance, because a ratio from tap voltages carries 0.2 % of unit mismatch. 1 A at 1 Hz is
+* injected at each string's end tap and then at a middle tap. The first alone would read the
+* string in parallel with the source's or sink's output resistance; the pair cancels it.
+* Only tap nets are used, so this also runs on the extracted core.
+alter Iend_top acmag = 1
+ac lin 1 1 1
+let top_end_near_ohm = real(v(w_p017) - v(w_0))
+echo "top_end_near_ohm = $&top_end_near_ohm"
+let top_end_far_ohm = real(v(w_p043) - v(w_p017))
+echo "top_end_far_ohm = $&top_end_far_ohm"
+alter Iend_top acmag = 0
+alter Imid_top acmag = 1
+ac lin 1 1 1
+let top_mid_near_ohm = real(v(w_p017) - v(w_0))
+echo "top_mid_near_ohm = $&top_mid_near_ohm"
+let top_mid_far_ohm = real(v(w_p043) - v(w_p017))
+echo "top_mid_far_ohm = $&top_mid_far_ohm"
+alter Imid_top acmag = 0
+alter Iend_bottom acmag = 1
+ac lin 1 1 1
+let bottom_end_near_ohm = real(v(w_0) - v(w_n097))
+echo "bottom_end_near_ohm = $&bottom_end_near_ohm"
+let bottom_end_far_ohm = real(v(w_n097) - v(w_n318))
+echo "bottom_end_far_ohm = $&bottom_end_far_ohm"
+alter Iend_bottom acmag = 0
+alter Imid_bottom acmag = 1
+ac lin 1 1 1
+let bottom_mid_near_ohm = real(v(w_0) - v(w_n097))
+echo "bottom_mid_near_ohm = $&bottom_mid_near_ohm"
+let bottom_mid_far_ohm = real(v(w_n097) - v(w_n318))
+echo "bottom_mid_far_ohm = $&bottom_mid_far_ohm"
 .endc
 .end

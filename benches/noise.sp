@@ -27,8 +27,12 @@ echo "idd_ua = $&idd_ua"
 echo "span_op_mv = $&span_op_mv"
 
 * the default sparse solver, since KLU breaks .noise
-noise v(w_0, w_n318) Vsrc dec 20 10 1meg
+noise v(w_0, w_n318) Vsrc dec 20 10 1meg 1
 setplot noise1
 wrdata noise.dat onoise_spectrum
+
+* every device's share of the band, for the post's list of the largest
+setplot noise2
+print all > noise_parts.txt
 .endc
 .end

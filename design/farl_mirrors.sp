@@ -5,28 +5,51 @@
 XPS_1 ps pg vdd vdd farl_mirrors_punit
 XPS_2 ps pg vdd vdd farl_mirrors_punit
 XPS_3 ps pg vdd vdd farl_mirrors_punit
-* cascodes at gm/ID 11.7 and 0.5 uA/um, table pfet_01v8_lvt tt L=1 VDS=0.6
-XPSC ltop pcas ps vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The core units sit only 0.1 V above vdsat, so Pref must see the VSD of M1 or the span moves
+* (0.42 % high with the old w=4 l=1). w=8 l=2 puts pr within 7 mV of m1 at every corner, with 16 um2
+* against the cascode's own mismatch; 0.25 uA/um, gm/ID 11.4, table pfet_01v8_lvt tt L=2 VDS=0.6
+XPSC ltop pcas ps vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Pref, the same 3 units and cascode, into Ndio
 XPR_1 pr pg vdd vdd farl_mirrors_punit
 XPR_2 pr pg vdd vdd farl_mirrors_punit
 XPR_3 pr pg vdd vdd farl_mirrors_punit
-XPRC nd pcas pr vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPRC nd pcas pr vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Ndio and Nsnk, cascoded alike so the sink copies its diode at ss -20 C
-* bottom pair: 2 x w=5 l=20 at 0.2 uA/um, gm/ID 10.7, table nfet_01v8 tt L=20 VDS=0.6
-XND_1 nds nd vss vss farl_mirrors_nunit
-XND_2 nds nd vss vss farl_mirrors_nunit
-* cascodes at gm/ID 18.5 and 0.4 uA/um, table nfet_01v8 tt L=2 VDS=0.6
-XNDC nd ncas nds vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XNS_1 nss nd vss vss farl_mirrors_nunit
-XNS_2 nss nd vss vss farl_mirrors_nunit
-XNSC lbot ncas nss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Ndio and Nsnk, 9 units each as three strings of three (w=15 l=60 in all), cascoded alike
+* 0.40 uA/um at the L=20 equivalent, gm/ID 7.6 and vdsat 0.23 V (table nfet_01v8 tt L=20 VDS=0.6),
+* 0.18 % of Isrc/Isink sigma at ss -20 C. A string is not quite one long device in the model, so
+* strings are only ever mirrored into strings.
+XND_1A nds nd nd_1a vss farl_mirrors_nunit
+XND_1B nd_1a nd nd_1b vss farl_mirrors_nunit
+XND_1C nd_1b nd vss vss farl_mirrors_nunit
+XND_2A nds nd nd_2a vss farl_mirrors_nunit
+XND_2B nd_2a nd nd_2b vss farl_mirrors_nunit
+XND_2C nd_2b nd vss vss farl_mirrors_nunit
+XND_3A nds nd nd_3a vss farl_mirrors_nunit
+XND_3B nd_3a nd nd_3b vss farl_mirrors_nunit
+XND_3C nd_3b nd vss vss farl_mirrors_nunit
+* cascodes, 2 x w=5 l=2 at 0.2 uA/um, gm/ID 20.8, table nfet_01v8 tt L=2 VDS=0.6
+XNDC_1 nd ncas nds vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNDC_2 nd ncas nds vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNS_1A nss nd ns_1a vss farl_mirrors_nunit
+XNS_1B ns_1a nd ns_1b vss farl_mirrors_nunit
+XNS_1C ns_1b nd vss vss farl_mirrors_nunit
+XNS_2A nss nd ns_2a vss farl_mirrors_nunit
+XNS_2B ns_2a nd ns_2b vss farl_mirrors_nunit
+XNS_2C ns_2b nd vss vss farl_mirrors_nunit
+XNS_3A nss nd ns_3a vss farl_mirrors_nunit
+XNS_3B ns_3a nd ns_3b vss farl_mirrors_nunit
+XNS_3C ns_3b nd vss vss farl_mirrors_nunit
+XNSC_1 lbot ncas nss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNSC_2 lbot ncas nss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* NMOS cascode bias, one unit into a long diode, VGS 0.74 V at tt (table nfet_01v8 tt L=8 VDS=0.6)
+* NMOS cascode bias, one unit into a strongly inverted diode (gm/ID 5 at 0.9 uA/um, table
+* nfet_01v8 tt L=20 VDS=0.6), so that nds sits 0.26 to 0.36 V over the corners, at least 60 mV
+* above the strings' vdsat, and the cascodes keep 0.1 V with w_n318 at 0.45 V
 XPB_1 ncas pg vdd vdd farl_mirrors_punit
-XNCB ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCB_1 ncas ncas ncb vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNCB_2 ncb ncas vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * PMOS cascode bias, one unit mirrored down into an lvt diode, pcas about vdd - 1.1 V
 * kept off the cascoded branches, because a pcas made from Ndio never starts: with pcas high

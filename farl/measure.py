@@ -187,6 +187,43 @@ def tap_errors(v):
     }
 
 
+# source over sink
+
+# ladder strings from w_0: (end tap, middle tap)
+STRINGS = {"top": ("w_p043", "w_p017"), "bottom": ("w_n318", "w_n097")}
+PROBES = [f"{string}_{at}_{part}_ohm" for string in STRINGS for at in ("end", "mid") for part in ("near", "far")]
+
+
+def string_resistance(end_near, end_far, mid_near, mid_far):
+    """Resistance from w_0 to a string's end tap, from 1 A injected at the end tap and then at the
+    middle tap (near is w_0 to the middle tap, far the middle tap to the end). The source or sink on
+    the end tap shunts it, so the end injection alone reads low; the middle one gives its share."""
+    values = (end_near, end_far, mid_near, mid_far)
+    if not all(np.isfinite(value) for value in values):
+        raise MeasureError("a ladder probe is not finite")
+    if not (end_near > 0 and end_far > 0 and mid_near > 0):
+        raise MeasureError("a ladder probe is not positive, so the injection did not reach the string")
+    near = mid_near - mid_far * end_near / end_far
+    if not near > 0:
+        raise MeasureError("the ladder probes give a string with no resistance")
+    return near * (1 + end_far / end_near)
+
+
+def source_sink_pct(v, probes):
+    """Isrc / Isink - 1 in %, from the DC drop and the resistance of each string."""
+    missing = [name for name in PROBES if name not in probes]
+    if missing:
+        raise MeasureError(f"no ladder probe {', '.join(missing)}")
+    resistance = {string: string_resistance(*(probes[f"{string}_{at}_{part}_ohm"]
+                                              for at in ("end", "mid") for part in ("near", "far")))
+                  for string in STRINGS}
+    source = (v["w_p043"] - v["w_0"]) / resistance["top"]
+    sink = (v["w_0"] - v["w_n318"]) / resistance["bottom"]
+    if not (source > 0 and sink > 0):
+        raise MeasureError("the ladder currents are not both positive")
+    return 100 * (source / sink - 1)
+
+
 # drift
 
 def box_drift_ppm(temp, span, t_ref=27.0):
@@ -354,6 +391,21 @@ def integrated_noise_v(freq, density, f1=10.0, f2=1e6):
     return float(np.sqrt(np.trapezoid(values, points)))
 
 
+def largest_noise(path, count=5):
+    """The devices with the most integrated output noise in ngspice's noise2 printout, largest
+    first. A device's total is a name that its sources extend (.id, _thermal and so on)."""
+    found = {}
+    for match in re.finditer(rf"^onoise_total[._](\S+) = ({NUMBER})", Path(path).read_text(errors="replace"), re.M):
+        found[match[1]] = float(match[2])
+    extended = set()
+    for name in found:
+        for index, character in enumerate(name):
+            if character in "._":
+                extended.add(name[:index])
+    totals = [(name, value) for name, value in found.items() if name in extended]
+    return sorted(totals, key=lambda item: -item[1])[:count]
+
+
 def snr_db(span_v, rms_v):
     if not span_v > 0 or not rms_v > 0:
         raise MeasureError(f"span {span_v:g} V and noise {rms_v:g} V rms must both be positive")
@@ -371,6 +423,11 @@ def converged_in_dc(path):
         raise MeasureError(f"can't read {path}: {error.strerror}") from None
     if "Transient op started" in text:
         raise MeasureError("the operating point did not converge in DC and came from ngspice's transient fallback")
+
+
+def _mentions(path, names):
+    text = Path(path).read_text(errors="replace")
+    return any(re.search(rf"^[ \t]*{re.escape(name)}[ \t]*=", text, re.M) for name in names)
 
 
 def _running_from_log(folder):
@@ -393,6 +450,12 @@ def _taps(folder):
     figures = {name: result[name] for name in ("span_mv", "tap_err_pct", "func_err_pct", "v0_mv")}
     for tap in ("w_p043", "w_p039", "w_p017", "w_n097"):
         figures[f"tap_err_{tap[2:]}_pct"] = result["errors"][tap]
+
+    # The function bench shares this post and has no ladder probes. A deck that has some must
+    # have all of them.
+    if _mentions(folder / "run.log", PROBES):
+        probes = read_log(folder / "run.log", PROBES)
+        figures["isrc_isnk_pct"] = source_sink_pct({tap: values["v_" + tap] for tap in TAPS}, probes)
     return figures
 
 
@@ -439,6 +502,9 @@ def _noise(folder):
     if len(present) != 1:
         raise MeasureError("noise.dat needs exactly one of onoise and onoise_spectrum")
     rms = integrated_noise_v(freq, column(table, present[0]))
+    if (folder / "noise_parts.txt").is_file():
+        for device, value in largest_noise(folder / "noise_parts.txt"):
+            print(f"note: noise from {device}, {value * 1e6:.1f} uV rms", file=sys.stderr)
     return {"snr_db": snr_db(values["span_op_mv"] * 1e-3, rms), "noise_uv": rms * 1e6}
 
 

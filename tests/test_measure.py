@@ -10,8 +10,10 @@ from scipy.optimize import brentq
 
 from farl.ladder import TAPS, WEIGHTS
 from farl.measure import (
-    MeasureError, box_drift_ppm, complex_column, integrated_noise_v, phase_margin_deg, psrr_db,
-    read_log, read_table, running_state, snr_db, startup_time_us, tap_errors, worst,
+    PROBES, MeasureError, box_drift_ppm, complex_column, integrated_noise_v, largest_noise, phase_margin_deg,
+    psrr_db,
+    read_log, read_table, running_state, snr_db, source_sink_pct, startup_time_us, string_resistance,
+    tap_errors, worst,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -128,6 +130,49 @@ def test_running_state_rejects_zero_current():
         running_state({"va_v": 0.63, "idd_ua": 0.02, "span_mv": 0.1})
     with pytest.raises(MeasureError):
         running_state({"va_v": 0.63, "idd_ua": 61.3})
+
+
+# source over sink
+
+def string_probes(near, far, shunt):
+    """Drops for 1 A injected at the end and then at the middle of near + far, with the end tap
+    shunted to ground by shunt (None for none)."""
+    if shunt is None:
+        return near, far, near, 0.0
+    string = 1 / (1 / (near + far) + 1 / shunt)
+    through = string / (near + far)
+    middle = 1 / (1 / near + 1 / (far + shunt))
+    return through * near, through * far, middle, middle * shunt / (far + shunt) - middle
+
+
+def test_string_resistance_shunted():
+    # 9k and 13k with 22k across the end: the end injection splits evenly, so it reads 4.5k and
+    # 6.5k, half the string. At the middle, 9k faces 35k: 315k/44 = 7159.09 on the middle tap and
+    # 4500 on the end, so the far drop is -2659.09. 7159.09 + 2659.09 x 4500/6500 = 9000, and
+    # 9000 x (1 + 6500/4500) = 22000.
+    assert string_probes(9e3, 13e3, 22e3) == pytest.approx((4500, 6500, 315e3 / 44, 4500 - 315e3 / 44))
+    assert string_resistance(4500, 6500, 315e3 / 44, 4500 - 315e3 / 44) == pytest.approx(22e3, rel=1e-12)
+    assert string_resistance(*string_probes(60e3, 139e3, None)) == pytest.approx(199e3, rel=1e-12)
+
+
+@pytest.mark.parametrize("ratio", [1.005, 0.995])
+def test_source_sink_both_signs(ratio):
+    # units of 1.2k: the top string carries ratio x 2 uA over its 22 units
+    v = {"w_0": 0.9, "w_n318": 0.9 - 162 * 1.2e3 * 2e-6, "w_p043": 0.9 + 22 * 1.2e3 * 2e-6 * ratio}
+    probes = {}
+    for string, near, far, shunt in (("top", 9, 13, 500e6), ("bottom", 49, 113, 300e6)):
+        values = string_probes(near * 1.2e3, far * 1.2e3, shunt)
+        probes.update(zip([f"{string}_{at}_{part}_ohm" for at in ("end", "mid") for part in ("near", "far")], values))
+    assert source_sink_pct(v, probes) == pytest.approx(100 * (ratio - 1), abs=1e-9)
+
+
+def test_source_sink_missing_probe_fails():
+    probes = dict.fromkeys(PROBES, 1e4)
+    del probes["bottom_mid_far_ohm"]
+    with pytest.raises(MeasureError, match="bottom_mid_far_ohm"):
+        source_sink_pct({"w_0": 0.9, "w_n318": 0.5, "w_p043": 0.954}, probes)
+    with pytest.raises(MeasureError):
+        string_resistance(4500, 0.0, 7159, -2659)
 
 
 # start-up
@@ -253,6 +298,21 @@ def test_white_noise():
         integrated_noise_v(freq[20:], density[20:])
 
 
+def test_largest_noise_picks_device_totals(tmp_path):
+    # a MOS total and its sources, a pnp and a resistor; the sources never count on their own
+    (tmp_path / "noise_parts.txt").write_text(
+        "onoise_total = 1.0e-04\n"
+        "onoise_total.m.xa.msky130_fd_pr__nfet_01v8 = 4.0e-05\n"
+        "onoise_total.m.xa.msky130_fd_pr__nfet_01v8.id = 3.9e-05\n"
+        "onoise_total_q.xq.qsky130_fd_pr__pnp_05v5_w3p40l3p40 = 2.5e-05\n"
+        "onoise_total_q.xq.qsky130_fd_pr__pnp_05v5_w3p40l3p40_1overf = 2.4e-05\n"
+        "onoise_total_r.xr.rbody = 3.0e-05\n"
+        "onoise_total_r.xr.rbody_thermal = 3.0e-05\n")
+    assert largest_noise(tmp_path / "noise_parts.txt", count=2) == [
+        ("m.xa.msky130_fd_pr__nfet_01v8", 4.0e-05), ("r.xr.rbody", 3.0e-05)]
+    assert [name for name, _ in largest_noise(tmp_path / "noise_parts.txt")][-1] == "q.xq.qsky130_fd_pr__pnp_05v5_w3p40l3p40"
+
+
 # input files
 
 def test_read_log_case():
@@ -327,6 +387,24 @@ def test_cli_taps(tmp_path):
     assert printed["tap_err_pct"] == pytest.approx(0.25, abs=1e-4)
     assert printed["tap_err_n097_pct"] == pytest.approx(-0.1, abs=1e-4)
     assert abs(printed["tap_err_p043_pct"]) < 1e-4
+
+
+def test_cli_taps_source_sink(tmp_path):
+    # unshunted strings of 22k above and 162k below w_0: the case's 54.1346 mV and 400 mV give
+    # (54.1346 / 22) / (400 / 162) - 1 = -0.3431 %
+    lines = [f"{name} = {value:.6e}" for name, value in
+             zip(PROBES, string_probes(9e3, 13e3, None) + string_probes(49e3, 113e3, None))]
+    text = (CASES / "measure_taps.log").read_text() + "\n".join(lines) + "\n"
+    (tmp_path / "run.log").write_text(text)
+    done = run_cli("taps", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["isrc_isnk_pct"] == pytest.approx(-0.3431, abs=1e-3)
+
+    (tmp_path / "run.log").write_text(text.replace("top_mid_near_ohm", "top_mid_nearer"))
+    done = run_cli("taps", tmp_path)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert "top_mid_near_ohm" in done.stderr
 
 
 def test_cli_garbled_log_fails(tmp_path):
