@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps function check test signoff gmid ladder
+.PHONY: all deps function check test signoff layout gmid ladder crossings
 
 all: deps function
 
@@ -20,8 +20,12 @@ check: test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# drawn core, build/gds/farl_core.gds
+layout:
+	$(PYTHON) layout/farl_core.py
+
 # every configuration, whole; only a last line of SIGNOFF PASS is signed off
-signoff:
+signoff: layout
 	@set -e; for config in $(RUNS); do echo "== signoff run $$config"; signoff run $$config; done
 
 # generated sources, committed with their generators
@@ -30,3 +34,7 @@ gmid:
 
 ladder:
 	$(PYTHON) -m farl.ladder > design/farl_ladder.sp
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings:
+	signoff sim crossings/crossings.toml dc startup stab_core stab_buf buffer_block forced -j 2 --out build/crossings

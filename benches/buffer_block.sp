@@ -1,4 +1,4 @@
-* V0 buffer block bench, operating point and loop gain at the out-fb break
+FARL V0 buffer alone, operating point and loop gain at the out-fb break
 .include $ROOT/design/farl_buffer.sp
 .include $ROOT/design/farl_ladder.sp
 .include $ROOT/benches/tapload.sp
@@ -10,9 +10,9 @@ Vsupply source 0 dc {vdd} pwl(0 0 10u {vdd})
 Rsupply source vdd 10
 Vbuffer vdd vdd_buffer 0
 
-* pg stand-in, one pg unit as a diode on 1 uA
-XMG pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Ipg pg 0 dc 1u
+* pg stand-in, one core unit as a diode on its 0.68 uA
+XMG pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Ipg pg 0 dc 0.68u
 
 * v0ref stand-in, 0.9 V behind the real Rv0 impedance
 Vreference reference 0 dc 0.9
@@ -49,7 +49,9 @@ let ibuffer_ua = i(vbuffer) * 1e6
 let itail_ua = (@m.xbuf.xmt1.msky130_fd_pr__nfet_01v8[id] + @m.xbuf.xmt2.msky130_fd_pr__nfet_01v8[id]) * 1e6
 let ibias_ua = (@m.xbuf.xmd1.msky130_fd_pr__nfet_01v8[id] + @m.xbuf.xmd2.msky130_fd_pr__nfet_01v8[id]) * 1e6
 let istage2_ua = ibuffer_ua - itail_ua - ibias_ua
-print out_v offset_uv ibuffer_ua ibias_ua itail_ua istage2_ua
+let tail_v = v(xbuf.tail)
+let first_v = v(xbuf.first)
+print out_v offset_uv ibuffer_ua ibias_ua itail_ua istage2_ua tail_v first_v
 
 * Middlebrook double injection: T = (Tv Ti - 1) / (Tv + Ti + 2)
 ac dec 20 1 1g

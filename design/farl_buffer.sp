@@ -19,29 +19,18 @@ XMT2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 
 XM1 first inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM2 mirror fb tail vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* mirror load, gm/ID 11.7 at 0.5 uA/um, table pfet_01v8_lvt tt L=1 VDS=0.6
-* Short L keeps the 16 copies in the second stage small, because their gates load the Miller node.
-XM3 first mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror load, gm/ID 6.8 at 0.25 uA/um, table pfet_01v8_lvt tt L=8 VDS=0.6
+* The load's threshold mismatch reaches the input times its gm over the pair's, so it runs long
+* and strongly inverted. At w=2 l=1 it gave the buffer 5.6 mV of offset sigma, now about 1 mV.
+XM3 first mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* second stage, 16 copies of the load unit for 16 uA and gm2 near 180 uS
-* The same unit at the same density as M3 and M4 keeps the systematic offset near zero.
+* second stage, 3 units for 16 uA, gm/ID 6.6 at 2.7 uA/um and gm2 near 105 uS, table pfet_01v8_lvt tt L=1 VDS=0.6
+* At that density an l=1 unit has the load's VSG within 10 mV at every corner, so first sits where
+* mirror does and the systematic offset stays near zero. The short L keeps the Miller node light.
 XM6A out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM6B out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM6C out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6D out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6E out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6F out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6G out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6H out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6I out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6J out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6K out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6L out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6M out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6N out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6O out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6P out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output sink, 16 NMOS units, also the limit on the current the buffer can sink
 XM7A out nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -62,8 +51,8 @@ XM7O out nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 XM7P out nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Miller compensation, Cc 1.58 pF
-* Rz is 8 units (9.9 kOhm), about twice 1/gm2, which moves the zero into the left half plane
-* and lifts the phase margin from 58 to 68 degrees at tt.
+* Rz is 32 units (39.6 kOhm), about four times 1/gm2, which puts the zero in the left half plane
+* near 3 MHz, just above the 1.7 MHz crossover. It lifts the margin from 55 to 68 degrees at ff_hot.
 XRZ1 first zero1 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
 XRZ2 zero1 zero2 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
 XRZ3 zero2 zero3 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
@@ -71,7 +60,31 @@ XRZ4 zero3 zero4 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
 XRZ5 zero4 zero5 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
 XRZ6 zero5 zero6 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
 XRZ7 zero6 zero7 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ8 zero7 comp vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ8 zero7 zero8 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ9 zero8 zero9 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ10 zero9 zero10 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ11 zero10 zero11 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ12 zero11 zero12 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ13 zero12 zero13 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ14 zero13 zero14 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ15 zero14 zero15 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ16 zero15 zero16 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ17 zero16 zero17 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ18 zero17 zero18 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ19 zero18 zero19 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ20 zero19 zero20 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ21 zero20 zero21 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ22 zero21 zero22 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ23 zero22 zero23 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ24 zero23 zero24 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ25 zero24 zero25 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ26 zero25 zero26 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ27 zero26 zero27 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ28 zero27 zero28 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ29 zero28 zero29 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ30 zero29 zero30 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ31 zero30 zero31 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
+XRZ32 zero31 comp vss sky130_fd_pr__res_high_po w=1.41 l=4.15
 XCC comp out sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
 * estimated wire loads, drop once drawn
