@@ -1,6 +1,8 @@
 FARL operating point, span and tap errors
 .include $ROOT/benches/tapload.sp
-.include $ROOT/design/farl_core.sp
+* the start-up and buffer stay schematic when the drawn core is signed off alone
+.include $ROOT/design/farl_startup.sp
+.include $ROOT/design/farl_buffer.sp
 .include $ROOT/design/farl.sp
 
 Vsrc src 0 {vdd}

@@ -1,6 +1,5 @@
 FARL span against temperature, -20 to 85 C
 .include $ROOT/benches/tapload.sp
-.include $ROOT/design/farl_core.sp
 .include $ROOT/design/farl.sp
 
 Vsrc src 0 {vdd}

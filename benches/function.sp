@@ -1,6 +1,5 @@
 FARL whole circuit, power-up transient, settled taps and supply current
 .include $ROOT/benches/tapload.sp
-.include $ROOT/design/farl_core.sp
 .include $ROOT/design/farl.sp
 
 * supply: 10 us ramp behind 10 ohm

@@ -1,6 +1,5 @@
 FARL span noise, 10 Hz to 1 MHz, estimate from .noise
 .include $ROOT/benches/tapload.sp
-.include $ROOT/design/farl_core.sp
 .include $ROOT/design/farl.sp
 
 Vsrc src 0 dc {vdd} ac 1

@@ -1,6 +1,5 @@
 FARL span rejection of the supply
 .include $ROOT/benches/tapload.sp
-.include $ROOT/design/farl_core.sp
 .include $ROOT/design/farl.sp
 
 Vsrc src 0 dc {vdd} ac 1

@@ -1,6 +1,5 @@
 FARL V0 buffer loop gain, broken between out and fb
 .include $ROOT/benches/tapload.sp
-.include $ROOT/design/farl_core.sp
 
 Vsrc src 0 {vdd}
 Rsrc src vdd 10

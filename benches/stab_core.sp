@@ -1,6 +1,5 @@
 FARL core loop gain, broken between pg_amp and pg
 .include $ROOT/benches/tapload.sp
-.include $ROOT/design/farl_core.sp
 
 Vsrc src 0 {vdd}
 Rsrc src vdd 10

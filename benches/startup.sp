@@ -1,6 +1,5 @@
 FARL power-up, supply ramp of {ramp_us} us
 .include $ROOT/benches/tapload.sp
-.include $ROOT/design/farl_core.sp
 .include $ROOT/design/farl.sp
 
 * the dc value serves the reference operating point, the ramp the transient

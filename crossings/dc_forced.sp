@@ -1,6 +1,5 @@
 FARL operating point with V0 and the span forced off centre, and the mirrors' headroom
 .include $ROOT/benches/tapload.sp
-.include $ROOT/design/farl_core.sp
 
 * V0 off 0.9 V and the span off 400 mV, in %
 .param v0_pct=0 span_pct=0

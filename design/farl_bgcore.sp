@@ -66,14 +66,6 @@ XR1B_1 vb r1b_1 vss farl_bgcore_r23
 XR1B_2 r1b_1 r1b_2 vss farl_bgcore_r23
 XR1B_3 r1b_2 r1b_3 vss farl_bgcore_r23
 XR1B_4 r1b_3 vss vss farl_bgcore_r23
-
-* estimated wire loads, drop once drawn
-Cw_va va vss 20f
-Cw_vb vb vss 20f
-Cw_vq vq vss 10f
-Cw_m1 m1 vss 10f
-Cw_m2 m2 vss 10f
-Cw_pg pg vss 30f
 .ends farl_bgcore
 
 .subckt farl_bgcore_punit d g s b

@@ -60,13 +60,6 @@ XML2_1 l2 x1 vdd vdd farl_erramp_punit
 XML2_2 l2 x1 vdd vdd farl_erramp_punit
 XMPC1 x1 pcas l1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPC2 pg_amp pcas l2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* estimated wire loads, drop once drawn
-Cw_tail tail vss 10f
-Cw_f1 f1 vss 10f
-Cw_f2 f2 vss 10f
-Cw_x1 x1 vss 10f
-Cw_out pg_amp vss 20f
 .ends farl_erramp
 
 .subckt farl_erramp_punit d g s b

@@ -81,12 +81,6 @@ XRV_7 rv_6 rv_7 vss farl_mirrors_r17
 XRV_8 rv_7 vss vss farl_mirrors_r17
 * 40 x 50 um MIM, corner near 240 kHz with Rv0
 XCV v0ref vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50
-
-* estimated wire loads, drop once drawn
-Cw_ps ps vss 10f
-Cw_pr pr vss 10f
-Cw_nd nd vss 10f
-Cw_pv pv vss 10f
 .ends farl_mirrors
 
 .subckt farl_mirrors_punit d g s b

@@ -18,12 +18,10 @@ WEIGHTS = {
 UNIT_W = 1.41
 UNIT_L = 4.15
 
-# 8 x 23 active units inside a ring of dummies, 10 x 25 in all
-ROWS, COLUMNS = 8, 23
-DUMMIES = (ROWS + 2) * (COLUMNS + 2) - ROWS * COLUMNS
-
-# a tap's route out of the array
-TAP_WIRE = "20f"
+# 8 x 24 places inside a ring of dummies, 10 x 26 in all; the 8 places that the
+# 184 units leave free are dummies too
+ROWS, COLUMNS = 8, 24
+DUMMIES = (ROWS + 2) * (COLUMNS + 2) - sum(SEGMENTS)
 
 
 def units_below_v0():
@@ -58,13 +56,9 @@ def netlist():
             lines.append(f"XR{unit} {top} {bottom} vss sky130_fd_pr__res_high_po "
                          f"w={UNIT_W} l={UNIT_L}")
     lines.append("")
-    lines.append(f"* dummy ring, {DUMMIES} units")
+    lines.append(f"* dummies, {DUMMIES} units")
     for dummy in range(1, DUMMIES + 1):
         lines.append(f"XRD{dummy} vss vss vss sky130_fd_pr__res_high_po w={UNIT_W} l={UNIT_L}")
-    lines.append("")
-    lines.append("* estimated wire loads, drop once drawn")
-    for tap in TAPS:
-        lines.append(f"Cw_{tap} {tap} vss {TAP_WIRE}")
     lines.append(".ends farl_ladder")
     return "\n".join(lines) + "\n"
 

@@ -13,7 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 # the deck includes these levels itself, the tool supplies the leaf cells
-OWN_INCLUDES = {"farl_core", "farl"}
+OWN_INCLUDES = {"farl"}
 
 # as in the tool's own start-up file
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
