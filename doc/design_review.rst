@@ -42,9 +42,10 @@ Findings on the plan
      - An uncascoded sink runs 0.7 to 1 % low against its diode at ss_cold.
      - risks tap_err, span
      - Ndio and Nsnk cascoded alike, bottom devices at 0.2 uA/um.
-     - rows tap_err and tap_err_n097 at ss_cold
-     - met; the run with V0 3 % low and span 5 % high is not done (pending
-       ``crossings``)
+     - rows tap_err and tap_err_n097 at ss_cold; the forced case in the
+       crossings record (doc/crossings.rst)
+     - met; forced to V0 3 % low and span 5 % high at ss_cold, the tap error
+       stays at 0.080 % and the sink cascode keeps 197 mV
    * - DR4
      - A "vdd reaches 1.62 V" trigger never fires at ss_cold, and the final span
        is read at the deadline.
@@ -67,26 +68,29 @@ Findings on the plan
      - sigma(I_src / I_sink) of 0.285 % per side leaves w_p043 at 0.46 % and one
        unlucky seed set fails.
      - risks tap_err
-     - Psrc and Pref are 3 core units each (pfet_01v8_lvt w=8 l=20, strong
-       inversion), Ndio and Nsnk 2 x nfet_01v8 w=5 l=20. In the CI run's 30
-       ss_cold samples w_p043's error has a sigma of 0.072 % of span, which
-       bounds sigma(I_src / I_sink) at 0.53 %, above the plan's 0.45 %. The
-       tap rows hold with mismatch all the same (w_p043 reaches 0.29 %).
+     - Ndio and Nsnk are now 9 units each, three strings of three, with their
+       cascodes biased out of triode (see RV1 below). The dc bench prints the
+       ratio as isrc_isnk_pct. sigma(I_src / I_sink) is 0.49 % in 300 ss_cold
+       samples, still above the plan's 0.45 %, and the PMOS pair is now the
+       larger part. The tap rows hold with mismatch.
      - rows tap_err, tap_err_p043 and tap_err_p039 at every corner
-     - met; the ratio itself is not printed
+     - rows met; the 0.45 % ratio target is missed (pending ``isrc_isnk_sigma``)
    * - DR7
      - Headroom was taken from nominal taps.
      - risks span, tap_err
      - Source cascode and pcas sized at ss_cold (M1 VSD 0.4 V, Psrc cascode with
        0.63 V in all).
-     - crossings
-     - open (pending ``crossings``)
+     - crossings record (doc/crossings.rst)
+     - met; the worst source cascode keeps 271 mV (104 mV over vdsat) at ss
+       with low resistors, 85 C and 1.62 V, and the worst sink cascode 87 mV in
+       the forced case there, with the tap error unchanged
    * - DR8
      - A C-only extraction shows no link resistance between segments.
      - risks tap_err unseen
      - Every link drawn alike, reported by the layout script.
-     - layout script test, extracted tap_err
-     - open, the core is not drawn (pending ``drawn_core``)
+     - ``tests/test_links.py``; extracted tap_err
+     - met; every link of every string is the same met2 bar (2.113 ohm), see
+       DR15
    * - DR9
      - V0's noise reaches the span above 300 kHz through the ladder.
      - risks snr
@@ -97,8 +101,9 @@ Findings on the plan
      - Rv0 was left out of the unit count and the area.
      - cosmetic
      - Rv0 is 136 units, counted with the core's.
-     - area in the datasheet
-     - open (pending ``datasheet``)
+     - area reported by signoff (README)
+     - met; Rv0 is 136 units in the core resistor array, and farl_core's area is
+       reported with every figure
 
 Cases from the second reading
 -----------------------------
@@ -139,10 +144,12 @@ Cases from the second reading
    * - R4
      - C-only extraction hides link resistance in R1, R0 and Rv0 too.
      - risks span, drift
-     - The layout must draw every unit's link alike and add link resistance to
-       the extracted netlist.
-     - extracted rows
-     - not built yet (pending ``link_resistance``)
+     - Every unit's link is drawn alike, and the layout script reports the
+       link and end wiring resistance of each string (DR15). The first plan, to
+       add link resistance to the extracted netlist, could not match the
+       schematic.
+     - ``tests/test_links.py``
+     - fixed
    * - R5
      - The 3-sigma of a worst-tap magnitude understates a zero-mean tap error.
      - risks tap_err
@@ -150,3 +157,109 @@ Cases from the second reading
      - project rows tap_err_p043, _p039, _p017, _n097 (3-sigma range within
        +-0.5 %, every corner); the locked row stays
      - fixed
+
+Findings on the drawing plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 15 10
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - state
+   * - DR11
+     - Once the core runs extracted, a fault patched into a schematic alone
+       changes nothing that is simulated, and can break LVS.
+     - fault not caught
+     - The circuit fault patches design/farl_bgcore.sp and the layout script
+       alike (one Q2 emitter left open), and its build step redraws the GDS. The
+       layout fault patches the script alone (the w_p017 tap strapped one link
+       early).
+     - faults q2_open (spec:drift, signoff/farl.toml) and
+       ladder_unit_misstrapped (lvs, signoff/farl_core.toml), each run alone
+       with ``signoff run --only``
+     - met; q2_open takes the drift to 105.6 to 108.9 ppm/C at the three
+       corners, and the misstrapped unit fails LVS on the 11- and 9-unit
+       segments
+   * - DR14
+     - An extraction that merged parallel units into one device with m would
+       give them one mismatch draw.
+     - false pass or fail
+     - Counted once in the netlist that signoff simulates
+       (build/signoff/farl_core/netlists/farl_core.spice after ``signoff run
+       signoff/farl_core.toml``): 859 devices and no m=. That is 680
+       res_high_po units (184 ladder and 330 core units, 166 dummies), 75 core
+       unit pfets (59 active, 16 dummies), 22 pair fingers (20 active), 27
+       nfet_01v8 w=5 l=20 (20 active), 25 pnp (9 active) and one MIM. Every
+       unit is its own device.
+     - the count above
+     - met, no merge
+   * - DR15
+     - Link resistance added to a C-only extracted netlist cannot match the
+       schematic.
+     - blocks release
+     - Every link between units of every string is the same met2 bar between
+       two head stacks, along a row or across a row gap, 2.113 ohm from the
+       kit's sheet and contact values. The script prints each string's link per
+       unit and its end wiring, counting the straps, tracks and buses that carry
+       the string's current. R0's end wiring is the largest share, 9.4 ohm or
+       0.076 % of R0, because vq runs straight from R0 into the pnp array.
+     - ``tests/test_links.py`` (links within 0.01 % of a unit, end wiring within
+       0.1 % of each string, a planted long link and a missing string both fail)
+     - met
+
+Findings from the first circuit's results
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 20 15
+
+   * - id
+     - finding
+     - fix, or reason for none
+     - covered by
+     - state
+   * - RV1
+     - sigma(I_src / I_sink) near 0.74 % with a systematic part near +0.4 %.
+     - The sink's cascode bias had put both NMOS bottom devices in triode (doc
+       failure note "Ladder sink in triode behind its cascode"). With the bias
+       fixed, the mean is +0.04 %. Ndio and Nsnk became 9 units each as three
+       strings of three. sigma is 0.49 % in 300 ss_cold samples; the PMOS pair
+       (3 core units a side) now gives 0.44 % of it.
+     - dc bench figure isrc_isnk_pct; doc/part1_record.rst
+     - systematic part fixed; the 0.35 % sigma target is missed (pending
+       ``isrc_isnk_sigma``)
+   * - RV2
+     - V0's sigma under mismatch is 8.5 to 9.9 mV.
+     - The buffer's load is now pfet_01v8_lvt w=4 l=8 and its offset sigma
+       0.85 mV, against 5.6 mV before. V0's sigma is still 6.4 to 6.9 mV,
+       because v0ref itself (the core current into Rv0) carries 6.0 to 6.5 mV
+       and follows the span.
+     - project row v0_mismatch; doc/part1_buffer_record.rst
+     - row met; the 3 mV target is missed (pending ``v0_sigma``)
+   * - RV3
+     - snr has 4.7 dB of margin and psrr_100k (stretch) misses at ss_cold.
+     - The resized sink lifted snr to 67.4 dB. A 20 pF MIM from pg to vdd gave
+       30.8 dB at 100 kHz in a scratch run but takes 100 x 100 um, so it was not
+       kept. At 100 kHz the span's ripple is mostly the V0 buffer's own.
+     - rows snr and psrr_100k; doc/part1_record.rst
+     - snr met with 7.5 dB of margin; psrr_100k still missed (stretch)
+   * - RV4
+     - benches/buffer_block.sp is used by nothing.
+     - It is the buffer's bench in the crossings, with its pg stand-in corrected
+       to one core unit.
+     - ``make crossings``; doc/crossings.rst
+     - fixed
+   * - RV5
+     - The nominal span is 403 mV, 0.8 % high.
+     - Whole units do not allow centring within 0.3 % without moving the drift:
+       k steps in sixteenths, one unit of n1 moves the drift about 12 ppm/C, and
+       PMOS strings make k move with temperature. The options and their results
+       are in doc/part1_record.rst.
+     - row span
+     - not changed, 403.2 mV at tt
