@@ -862,6 +862,9 @@ def kit_pnp():
 # 0.14 um of diffusion gap over the kit cell's 6.7 um keeps the collector rings 0.4 um apart
 PNP_PITCH = 6.84
 
+# the V0 filter capacitor, 4 pF
+MIM_W, MIM_L = 40, 50
+
 
 def pnp_array(layout, emitters, x0, y0):
     """Kit pnp cells in a grid from (x0, y0); emitters[row][col] names each emitter's net, "vss"
@@ -877,7 +880,7 @@ def pnp_array(layout, emitters, x0, y0):
             box(cell, PSDM, x0 + k * PNP_PITCH - 0.14, y0, x0 + k * PNP_PITCH, y0 + rows * PNP_PITCH - 0.14)
         if k < rows:
             box(cell, PSDM, x0, y0 + k * PNP_PITCH - 0.14, x0 + cols * PNP_PITCH - 0.14, y0 + k * PNP_PITCH)
-    layout.add_track("vss", y0 - 1.0, x0 + 0.7)
+    box(cell, M2, x0 + 0.5, y0 - 1.2, x0 + (cols - 1) * PNP_PITCH + 0.9, y0 - 0.8)
 
     centres = {}
     for r in range(rows):
@@ -915,7 +918,7 @@ def pnp_array(layout, emitters, x0, y0):
             via2_array(cell, column_x[c], centres[(r, c)][1], 1.0)
         box(cell, M3, column_x[c] - 0.5, centres[(centre[0] - 1, c)][1] - 0.5, column_x[c] + 0.5, top + 1.0)
     return {"centre": column_x[centre[1]], "ring": (column_x[centre[1] - 1], column_x[centre[1] + 1]),
-            "vss": x0 + 0.7, "top": top, "centre_y": centres[centre][1]}
+            "vss": x0 + 0.7, "top": top, "centre_y": centres[centre][1], "bottom": y0 - 1.25}
 
 
 def strap_via3(cell, x, y, width):
@@ -933,28 +936,44 @@ def wire(string, layer, width, path, contacts=()):
     return {"string": string, "layer": layer, "width": width, "path": path, "contacts": list(contacts)}
 
 
-def bandgap_band(layout, emitters):
-    """The pnp array with the core resistors above it. vq and va are strapped straight between
-    the two, because every ohm in series with R0 (10 units) is 0.008 % of the PTAT current."""
+def passives(layout, emitters):
+    """The bandgap's pnp array with the core resistors above it on the left, the V0 filter MIM
+    with the ladder above it on the right, and one channel of tracks between the two rows.
+    vq and va are strapped straight between the pnp and the resistors, because every ohm in
+    series with R0 (10 units) is 0.008 % of the PTAT current."""
     cell = layout.cell
     res, pins, strings = core_res_cell()
     (bx0, by0), (bx1, by1) = res.bounding_box()
-    x_pnp = 11.52
-    y_pnp = layout.top + 2.5
-    grid = pnp_array(layout, emitters, x_pnp, y_pnp)
-    top = grid["top"]
+    ladder_array, ladder_pins, ladder_strings = ladder_cell()
+    (lx0, ly0), (lx1, ly1) = ladder_array.bounding_box()
+    base = layout.top + 2.5
 
-    # channel between the arrays: vss, va, v0ref and vb tracks, then the va strap's run
-    channel = {net: top + 2.0 + index * 1.6 for index, net in enumerate(["vss", "va", "v0ref", "vb"])}
-    strap_y = top + 2.0 + 4 * 1.6 + 1.5
+    # channel over the pnp array and the MIM
+    x_pnp = 11.52
+    top = base + MIM_L + 6.0
+    channel_nets = ["vss", "va", "v0ref", "vb", TAPS[0]]
+    channel = {net: top + 2.0 + index * 1.6 for index, net in enumerate(channel_nets)}
+    strap_y = top + 2.0 + len(channel_nets) * 1.6 + 1.5
+    row_y = strap_y + 3.5
+    grid = pnp_array(layout, emitters, x_pnp, top - 0.5 - len(emitters) * PNP_PITCH)
+
+    # core resistors, their vq pin right over the first ring column
     ox = grid["ring"][0] - pins["vq"][1]
-    oy = strap_y + 1.5 + 2.0 - by0
+    oy = row_y - by0
     cell.add(gdstk.Reference(res, (ox, oy)))
     pin = {net: (ox + x, oy + y, w) for net, (layer, x, y, w, h) in pins.items()}
+    x_side = ox + bx1 + 2.5
+
+    # the right-hand column: the MIM under the ladder
+    x_right = x_side + 6.0
+    mim(layout, "v0ref", "vss", MIM_W, MIM_L, x_right, base)
+    lox = x_right - lx0
+    loy = row_y - ly0
+    cell.add(gdstk.Reference(ladder_array, (lox, loy)))
 
     # vq: ring column 1 runs up to R0's pin, a met4 bar joins ring column 2 at the array top
     x_ring, x_ring2 = grid["ring"]
-    box(layout.cell, M3, x_ring - 1.0, top, x_ring + 1.0, pin["vq"][1] + 1.0)
+    box(cell, M3, x_ring - 1.0, top, x_ring + 1.0, pin["vq"][1] + 1.0)
     strap_via3(cell, x_ring, top + 0.5, 1.0)
     strap_via3(cell, x_ring2, top + 0.5, 1.0)
     box(cell, M4, x_ring - 0.5, top, x_ring2 + 0.5, top + 1.0)
@@ -967,7 +986,6 @@ def bandgap_band(layout, emitters):
     box(cell, M3, x_q1 - 0.5, grid["centre_y"], x_q1 + 0.5, strap_y + 1.0)
     strap_via3(cell, x_q1, strap_y, 3.0)
     x_va, y_va, _ = pin["va"]
-    x_side = ox + bx1 + 2.5
     y_over = oy + by1 + 2.0
     box(cell, M3, x_va - 1.0, y_va, x_va + 1.0, y_over + 1.0)
     strap_via3(cell, x_va, y_over, 2.0)
@@ -976,60 +994,43 @@ def bandgap_band(layout, emitters):
         box(cell, M4, min(xa, xb) - 1.5, min(ya, yb) - 1.5, max(xa, xb) + 1.5, max(ya, yb) + 1.5)
     strings["r1a"]["ends"].append(wire("r1a", "met4", 3.0, path, [("via3", 16), ("via3", 36)]))
 
-    # the rest to their tracks: vss (joined to the pnp bases' column), va from Q1, v0ref, vb
+    # the core resistors' other pins to the channel; vss joins the pnp bases' column there
     for net in ("vss", "v0ref", "vb"):
         x, y, w = pin[net]
         box(cell, M3, x - w / 2, channel[net] - 0.5, x + w / 2, y)
         via2_array(cell, x, channel[net], WIDE)
         layout.add_track(net, channel[net], x, WIDE)
-    box(cell, M3, grid["vss"] - 0.25, y_pnp - 1.0, grid["vss"] + 0.25, channel["vss"])
+    box(cell, M3, grid["vss"] - 0.25, grid["bottom"], grid["vss"] + 0.25, channel["vss"])
     via2_array(cell, grid["vss"], channel["vss"], WIDE)
     via2_array(cell, x_q1, channel["va"], WIDE)
     layout.add_track("va", channel["va"], x_q1, WIDE)
     layout.wires.append(("rv0", "v0ref", channel["v0ref"], pin["v0ref"][0], WIDE))
 
-    layout.strings += [strings[name] for name in ("r1a", "r0", "r1b", "rv0")]
-    layout.top = oy + by1 + 4.0
-    layout.right = max(layout.right, x_side + 1.5)
+    # ladder pins: those below to the channel, those above to tracks over the ladder
+    above_y = loy + ly1 + 1.5
+    above = sorted(net for net, p in ladder_pins.items() if p[2] > (ly0 + ly1) / 2)
+    for net, (layer, x, y, w, h) in ladder_pins.items():
+        x, y = lox + x, loy + y
+        if net in above:
+            track = above_y + above.index(net) * 1.6
+            box(cell, M3, x - w / 2, y, x + w / 2, track + 0.5)
+        else:
+            track = channel[net]
+            box(cell, M3, x - w / 2, track - 0.5, x + w / 2, y)
+        via2_array(cell, x, track, WIDE)
+        layout.add_track(net, track, x, WIDE)
+        if net in (TAPS[0], TAPS[-1]):
+            layout.wires.append(("ladder", net, track, x, WIDE))
+
+    layout.strings += [strings[name] for name in ("r1a", "r0", "r1b", "rv0")] + [ladder_strings["ladder"]]
+    layout.top = max(y_over + 2.0, above_y + len(above) * 1.6 + 1.0)
+    layout.right = max(layout.right, lox + lx1)
 
 
-def ladder_band(layout):
-    """The ladder, its end and tap pins to wide tracks above and below it."""
+def mim(layout, top_net, bottom_net, w, l, x0, y0):
+    """cap_mim_m3_1 from (x0, y0), w across and l up; the top plate leaves through a met4 tab
+    above it. Returns the top of the tab."""
     cell = layout.cell
-    ladder_array, pins, strings = ladder_cell()
-    (bx0, by0), (bx1, by1) = ladder_array.bounding_box()
-    below = sorted(net for net, pin in pins.items() if pin[2] < (by0 + by1) / 2)
-    above = sorted(net for net in pins if net not in below)
-    ox = 2.0 - bx0
-    base = layout.top + 1.0
-    oy = base + len(below) * 1.6 + 1.5 - by0
-    cell.add(gdstk.Reference(ladder_array, (ox, oy)))
-    for index, net in enumerate(below):
-        layer, x, y, w, h = pins[net]
-        track = base + index * 1.6
-        box(cell, M3, ox + x - w / 2, track - 0.5, ox + x + w / 2, oy + y)
-        via2_array(cell, ox + x, track, WIDE)
-        layout.add_track(net, track, ox + x, WIDE)
-    start = oy + by1 + 1.5
-    for index, net in enumerate(above):
-        layer, x, y, w, h = pins[net]
-        track = start + index * 1.6
-        box(cell, M3, ox + x - w / 2, oy + y, ox + x + w / 2, track + 0.5)
-        via2_array(cell, ox + x, track, WIDE)
-        layout.add_track(net, track, ox + x, WIDE)
-    for net in (TAPS[0], TAPS[-1]):
-        track = [t for n, t in zip(below + above, [base + i * 1.6 for i in range(len(below))]
-                                   + [start + i * 1.6 for i in range(len(above))]) if n == net][0]
-        layout.wires.append(("ladder", net, track, ox + pins[net][1], WIDE))
-    layout.strings.append(strings["ladder"])
-    layout.top = start + len(above) * 1.6 + 1.0
-    layout.right = max(layout.right, ox + bx1)
-
-
-def mim(layout, top_net, bottom_net, w, l):
-    """cap_mim_m3_1, w across and l up; top plate out through a met4 tab above it."""
-    cell = layout.cell
-    x0, y0 = 2.0, layout.top + 2.0
     x1, y1 = x0 + w, y0 + l
     box(cell, CAPM, x0, y0, x1, y1)
     box(cell, CAPM_ID, x0 - 0.2, y0 - 0.2, x1 + 0.2, y1 + 0.2)
@@ -1047,8 +1048,8 @@ def mim(layout, top_net, bottom_net, w, l):
     cuts(cell, VIA3, x1 - 2.9, y1 + 2.1, x1 - 1.1, y1 + 3.9, 0.2, 0.4)
     via2(cell, x1 - 2.0, y1 + 3.0)
     layout.add_track(top_net, y1 + 3.0, x1 - 2.0)
-    layout.top = y1 + 4.5
     layout.right = max(layout.right, x1 + 1.66)
+    return y1 + 4.0
 
 
 # the core
@@ -1144,9 +1145,7 @@ def draw_core(cell_name="farl_core"):
     # Q1 at the centre of eight Q2, dummies round them
     emitters = [["vss"] * 5, ["vss", "vq", "vq", "vq", "vss"], ["vss", "vq", "va", "vq", "vss"],
                 ["vss", "vq", "vq", "vq", "vss"], ["vss"] * 5]
-    bandgap_band(layout, emitters)
-    ladder_band(layout)
-    mim(layout, "v0ref", "vss", 40, 50)
+    passives(layout, emitters)
     return layout
 
 
