@@ -1,16 +1,31 @@
 * farl_mirrors: ladder source and sink, V0 reference leg, cascode bias
 .subckt farl_mirrors vdd vss pg pcas ltop lbot v0ref
 
-* Psrc, 3 core units (3/16 of a leg), cascoded into the ladder top
-XPS_1 ps pg vdd vdd farl_mirrors_punit
-XPS_2 ps pg vdd vdd farl_mirrors_punit
-XPS_3 ps pg vdd vdd farl_mirrors_punit
+* Psrc, nine strings of two source units mirrored from Pdio, cascoded into the ladder top
+XPS_1A ps psg ps_1a vdd farl_mirrors_srcunit
+XPS_1B ps_1a psg vdd vdd farl_mirrors_srcunit
+XPS_2A ps psg ps_2a vdd farl_mirrors_srcunit
+XPS_2B ps_2a psg vdd vdd farl_mirrors_srcunit
+XPS_3A ps psg ps_3a vdd farl_mirrors_srcunit
+XPS_3B ps_3a psg vdd vdd farl_mirrors_srcunit
+XPS_4A ps psg ps_4a vdd farl_mirrors_srcunit
+XPS_4B ps_4a psg vdd vdd farl_mirrors_srcunit
+XPS_5A ps psg ps_5a vdd farl_mirrors_srcunit
+XPS_5B ps_5a psg vdd vdd farl_mirrors_srcunit
+XPS_6A ps psg ps_6a vdd farl_mirrors_srcunit
+XPS_6B ps_6a psg vdd vdd farl_mirrors_srcunit
+XPS_7A ps psg ps_7a vdd farl_mirrors_srcunit
+XPS_7B ps_7a psg vdd vdd farl_mirrors_srcunit
+XPS_8A ps psg ps_8a vdd farl_mirrors_srcunit
+XPS_8B ps_8a psg vdd vdd farl_mirrors_srcunit
+XPS_9A ps psg ps_9a vdd farl_mirrors_srcunit
+XPS_9B ps_9a psg vdd vdd farl_mirrors_srcunit
+XPSC ltop pcas ps vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Pref, 3 core units (3/16 of a leg) into Ndio
 * The core units sit only 0.1 V above vdsat, so Pref must see the VSD of M1 or the span moves
 * (0.42 % high with the old w=4 l=1). w=8 l=2 puts pr within 7 mV of m1 at every corner, with 16 um2
 * against the cascode's own mismatch; 0.25 uA/um, gm/ID 11.4, table pfet_01v8_lvt tt L=2 VDS=0.6
-XPSC ltop pcas ps vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* Pref, the same 3 units and cascode, into Ndio
 XPR_1 pr pg vdd vdd farl_mirrors_punit
 XPR_2 pr pg vdd vdd farl_mirrors_punit
 XPR_3 pr pg vdd vdd farl_mirrors_punit
@@ -43,6 +58,46 @@ XNS_3B ns_3a nd ns_3b vss farl_mirrors_nunit
 XNS_3C ns_3b nd vss vss farl_mirrors_nunit
 XNSC_1 lbot ncas nss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XNSC_2 lbot ncas nss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* Nfeed, a third copy of Ndio, into the source diode
+XNF_1A nfs nd nf_1a vss farl_mirrors_nunit
+XNF_1B nf_1a nd nf_1b vss farl_mirrors_nunit
+XNF_1C nf_1b nd vss vss farl_mirrors_nunit
+XNF_2A nfs nd nf_2a vss farl_mirrors_nunit
+XNF_2B nf_2a nd nf_2b vss farl_mirrors_nunit
+XNF_2C nf_2b nd vss vss farl_mirrors_nunit
+XNF_3A nfs nd nf_3a vss farl_mirrors_nunit
+XNF_3B nf_3a nd nf_3b vss farl_mirrors_nunit
+XNF_3C nf_3b nd vss vss farl_mirrors_nunit
+XNFC_1 psg ncas nfs vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNFC_2 psg ncas nfs vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* Pdio, the same strings as Psrc, cascoded alike, gates taken below the cascode
+* Isrc/Isink is then Psrc/Pdio times Nfeed/Nsnk, so Pref and Ndio drop out of it.
+* Regular-Vt units because the diode must hold the strings and the cascode in saturation on one
+* VSG: with core units the cascode kept only 0.24 V at ff 85 C and the ratio moved +0.1 to 0.2 %.
+* Nine strings rather than six lower the VSG enough to keep psg 85 mV over nfs at ss -20 C, where
+* six left Nfeed's cascode in triode and the ratio 0.13 % low.
+* 0.056 uA/um at the L=20 equivalent, gm/ID 10.5, table pfet_01v8 tt L=20 VDS=0.6
+XPD_1A pds psg pd_1a vdd farl_mirrors_srcunit
+XPD_1B pd_1a psg vdd vdd farl_mirrors_srcunit
+XPD_2A pds psg pd_2a vdd farl_mirrors_srcunit
+XPD_2B pd_2a psg vdd vdd farl_mirrors_srcunit
+XPD_3A pds psg pd_3a vdd farl_mirrors_srcunit
+XPD_3B pd_3a psg vdd vdd farl_mirrors_srcunit
+XPD_4A pds psg pd_4a vdd farl_mirrors_srcunit
+XPD_4B pd_4a psg vdd vdd farl_mirrors_srcunit
+XPD_5A pds psg pd_5a vdd farl_mirrors_srcunit
+XPD_5B pd_5a psg vdd vdd farl_mirrors_srcunit
+XPD_6A pds psg pd_6a vdd farl_mirrors_srcunit
+XPD_6B pd_6a psg vdd vdd farl_mirrors_srcunit
+XPD_7A pds psg pd_7a vdd farl_mirrors_srcunit
+XPD_7B pd_7a psg vdd vdd farl_mirrors_srcunit
+XPD_8A pds psg pd_8a vdd farl_mirrors_srcunit
+XPD_8B pd_8a psg vdd vdd farl_mirrors_srcunit
+XPD_9A pds psg pd_9a vdd farl_mirrors_srcunit
+XPD_9B pd_9a psg vdd vdd farl_mirrors_srcunit
+XPDC psg pcas pds vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * NMOS cascode bias, one unit into a strongly inverted diode (gm/ID 5 at 0.9 uA/um, table
 * nfet_01v8 tt L=20 VDS=0.6), so that nds sits 0.26 to 0.36 V over the corners, at least 60 mV
@@ -86,6 +141,10 @@ XCV v0ref vss sky130_fd_pr__cap_mim_m3_1 w=40 l=50
 .subckt farl_mirrors_punit d g s b
 XM d g s b sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends farl_mirrors_punit
+
+.subckt farl_mirrors_srcunit d g s b
+XM d g s b sky130_fd_pr__pfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+.ends farl_mirrors_srcunit
 
 .subckt farl_mirrors_nunit d g s b
 XM d g s b sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58

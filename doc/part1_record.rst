@@ -243,3 +243,221 @@ psrr_100k still misses at ss_cold (28.9 dB), and stab_buf was not run.
      - -0.02, 0.33
      - -0.03, 0.41
      - -0.01, 0.26
+
+Attempt 2: source mirrored from its own diode
+---------------------------------------------
+
+Psrc is no longer on pg. A third copy of Ndio (Nfeed) draws the same current
+from a cascoded PMOS diode (Pdio), and Psrc mirrors Pdio into the ladder top.
+Isrc/Isink is then (Psrc/Pdio) x (Nfeed/Nsnk), two pairs of identical strings,
+so Pref and Ndio drop out of the ratio. They still set the span through k =
+(Pref/Pleg) x (Nsnk/Ndio) = 3/16, and nothing on pg changed except that Psrc's
+three units left it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - unit
+     - count
+     - purpose
+   * - Psrc
+     - pfet_01v8 w=8 l=20 (source unit)
+     - 18, nine strings of two
+     - ladder top, mirrors Pdio (was 3 core units on pg)
+   * - Pdio
+     - pfet_01v8 w=8 l=20 (source unit)
+     - 18, nine strings of two
+     - diode of the source mirror, gates on psg below its cascode
+   * - Psrc and Pdio cascodes
+     - pfet_01v8_lvt w=8 l=2
+     - 1 each, gates on pcas
+     - equal VSD on both string sets
+   * - Nfeed
+     - nfet_01v8 w=5 l=20
+     - 9, three strings of three
+     - copy of Ndio that feeds Pdio
+   * - Nfeed cascodes
+     - nfet_01v8 w=5 l=2
+     - 2, gates on ncas
+     - same as those of Ndio and Nsnk
+   * - Pref, Ndio, Nsnk and their cascodes, biases, Pv0, Rv0
+     - as in attempt 1
+     - unchanged
+     - k and V0
+
+The new branch draws 2 uA, so idd at tt is 66.1 uA. The mirrors gain 33 PMOS
+units, 9 NMOS units, one PMOS cascode and two NMOS cascodes. Note that the
+unit sizes are the same as before, but Psrc and Pdio are regular-Vt.
+
+Why regular-Vt units
+~~~~~~~~~~~~~~~~~~~~
+
+A cascoded diode holds its strings and its cascode on one VSG. With core units
+that VSG is only 0.625 V at ff_hot, and with the cascode gate on pcas the split
+left the cascode 0.24 V and the strings 0.38 V. Both ran near the edge of
+saturation, and the ratio sat at +0.10 % (w=8 l=2 cascodes) or +0.20 %
+(w=2.5 l=1, the first build). A longer cascode took more of the VSG and made
+it worse. The regular-Vt strings run 0.4 to 0.5 V more VSG than the core
+units, so the diode's cascode now has 0.75 V or more at every corner, and
+Pdio's strings see the same VSD as Psrc's within 4 mV. It also has about half
+the threshold mismatch of pfet_01v8_lvt, which is where most of the gain in
+sigma comes from. See the failure note "Source diode out of headroom at
+ff_hot".
+
+The cost is the low end of psg. Nfeed's cascode drains into psg, which sits
+only 0.34 V above ground at ss_cold, and its source (nfs) must stay with nss.
+Six strings put psg 0.05 V over nfs and read -0.13 % at ss_cold, nine read
+-0.05 % and twelve -0.04 %. Nine strings were kept.
+
+Results
+~~~~~~~
+
+The systematic part is the nominal dc bench (``signoff sim signoff/farl.toml
+dc --corner C --samples 0 -j 2 --out build/work/mirrors2/dcnom_C``). The
+mismatch runs are the same bench with ``--samples 300`` or the default 30
+samples (``--out build/work/mirrors2/dc300_ss_cold`` and ``dc30_C``). Mean
+and sigma are taken over the samples' ``isrc_isnk_pct``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - systematic
+     - mean
+     - sigma
+     - samples
+   * - ss_cold
+     - -0.054 %
+     - -0.05 %
+     - 0.249 %
+     - 300
+   * - ss_cold
+     -
+     - -0.07 %
+     - 0.233 %
+     - 30
+   * - tt
+     - -0.000 %
+     - -0.01 %
+     - 0.198 %
+     - 30
+   * - ff_hot
+     - +0.024 %
+     - +0.02 %
+     - 0.167 %
+     - 30
+
+In 40 scratch samples at ss_cold (operating points that read the cascodes'
+drain currents) the Psrc/Pdio pair gave 0.14 % and the
+Nfeed/Nsnk pair 0.17 %, so the NMOS pair now leads. The scheme with core units
+gave 0.31 % in the same scratch run.
+
+Crossings
+~~~~~~~~~
+
+The dc bench was also run at the crossings, without mismatch (``signoff sim
+crossings/crossings.toml dc -j 2 --out build/work/mirrors2/crossings_dc``).
+Span, tap_err and V0 are met at all eleven. isrc_isnk_pct stays within 0.06 %
+at ten of them, but reads -0.20 % at ss_lowrc_cold. There the low core
+resistors raise the current, psg falls to 0.31 V and Nfeed's cascode runs in
+triode again (nfs 16 mV under nss). Twelve strings instead of nine give
+-0.09 % there in a scratch operating point, for 12 more units. Nine were kept,
+because the -0.20 % moves w_p043 by only 0.03 % of span and the CI corners
+are within 0.06 %.
+
+Rows after the change
+~~~~~~~~~~~~~~~~~~~~~
+
+Each bench was run with ``signoff sim signoff/farl.toml BENCH --corner C -j 2
+--out build/work/mirrors2/BENCH_C``, with the row's default samples (30 for dc,
+function_mismatch and drift_mismatch). Every row below is met on the schematic.
+The stretch row psrr_100k still misses at ss_cold, by 0.3 dB. Adding devices
+shifts the mismatch draws of every later instance, so rows that the mirrors do
+not touch (w_n097, V0) moved within their 30-sample uncertainty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - span, 3 sigma (mV)
+     - 393.5 to 412.7
+     - 392.8 to 413.8
+     - 392.7 to 411.1
+   * - tap_err, 3 sigma (%)
+     - 0.216
+     - 0.217
+     - 0.215
+   * - tap_err_p043, 3 sigma (%)
+     - -0.094 to 0.196
+     - -0.111 to 0.199
+     - -0.083 to 0.192
+   * - tap_err_p039, 3 sigma (%)
+     - -0.100 to 0.174
+     - -0.116 to 0.176
+     - -0.090 to 0.171
+   * - tap_err_p017, 3 sigma (%)
+     - -0.012 to 0.144
+     - -0.018 to 0.145
+     - -0.007 to 0.143
+   * - tap_err_n097, 3 sigma (%)
+     - -0.040 to 0.223
+     - -0.040 to 0.224
+     - -0.039 to 0.222
+   * - v0_mismatch, 3 sigma (mV)
+     - 880.7 to 921.1
+     - 879.6 to 922.7
+     - 878.4 to 918.2
+   * - function (%)
+     - 0.796
+     - 0.829
+     - 0.501
+   * - function_mismatch, worst of 30 (%)
+     - 1.96
+     - 2.30
+     - 1.83
+   * - drift (ppm/C)
+     - 19.5
+     - 20.7
+     - 18.5
+   * - drift_mismatch, 3 sigma (ppm/C)
+     - 40.7
+     - 43.7
+     - 38.9
+   * - psrr_dc (dB)
+     - 66.7
+     - 63.2
+     - 69.0
+   * - psrr_100k, stretch (dB)
+     - 32.7
+     - 29.7
+     - 35.8
+   * - snr (dB)
+     - 68.1
+     - 67.9
+     - 68.2
+   * - stab_core (deg)
+     - 79.0
+     - 78.0
+     - 80.0
+   * - stab_buf (deg)
+     - 77.7
+     - 87.3
+     - 68.4
+   * - startup, worst of 4 (us)
+     - 13.1
+     - 13.7
+     - 12.7
+   * - idd (uA)
+     - 66.1
+     - 59.1
+     - 74.8
+
+At 300 samples the ss_cold rows were span 393.9 to 413.0 mV, tap_err 0.195 %
+and w_p043 -0.107 to 0.192 %. The largest noise parts at ss_cold are still
+the top units of the Nsnk strings (38.4 uV rms each). The layout script still
+draws the three Psrc core units and has no Pdio or Nfeed, so the drawn core
+must follow this netlist before it is extracted.

@@ -1072,6 +1072,11 @@ def string_of(count, drain, gate, name):
     return [Mos(N, 5, 20, nodes[k + 1], gate, nodes[k]) for k in range(count)]
 
 
+def pstring(drain, name):
+    """Two regular-Vt source units in series from drain to vdd, gates on psg."""
+    return [Mos("pfet_01v8", 8, 20, f"{name}a", "psg", drain), Mos("pfet_01v8", 8, 20, "vdd", "psg", f"{name}a")]
+
+
 def dummy(device):
     supply = "vdd" if device.pmos else "vss"
     return Mos(device.kind, device.w, device.l, supply, supply, supply)
@@ -1104,10 +1109,18 @@ def draw_core(cell_name="farl_core"):
     for row in interleave([punit("m1")] * 16, [punit("m2")] * 16, rows=4):
         layout.row(ends(row))
 
-    # ladder source and reference, V0 leg, bias units
-    psrc, pref = [punit("ps")] * 3, [punit("pr")] * 3
-    layout.row(ends([psrc[0], pref[0], pref[1], psrc[1], psrc[2], pref[2], punit("ncas"), punit("nbp")]))
+    # ladder reference, V0 leg, bias units
+    layout.row(ends([punit("pr"), punit("pr"), punit("ncas"), punit("pr"), punit("nbp")]))
     layout.row(ends([punit("pv")] * 8))
+
+    # ladder source and its diode, nine strings of two each, regular-Vt, in common centroid
+    source = [pstring("ps", f"ps_{k}") for k in range(1, 10)]
+    diode = [pstring("pds", f"pd_{k}") for k in range(1, 10)]
+    for pattern in ("SDS", "DSD", "DSD", "SDS", "SDS", "DSD"):
+        row = []
+        for symbol in pattern:
+            row += (source if symbol == "S" else diode).pop(0)
+        layout.row(ends(row))
 
     # error amplifier: tail and bias, loads, input pair
     layout.row(ends([punit("tail")] * 4 + [punit("nb")] * 2 + [punit("nc")]))
@@ -1118,18 +1131,20 @@ def draw_core(cell_name="farl_core"):
 
     # PMOS cascodes and the pcas diode
     layout.row(ends([Mos(P, 16, 1, "m1", "pcas", "va"), Mos(P, 16, 1, "m2", "pcas", "vb")]))
-    layout.row(ends([Mos(P, 8, 2, "ps", "pcas", "w_p043"), Mos(P, 8, 2, "pr", "pcas", "nd"),
+    layout.row(ends([Mos(P, 8, 2, "ps", "pcas", "w_p043"), Mos(P, 8, 2, "pds", "pcas", "psg"),
+                     Mos(P, 8, 2, "pr", "pcas", "nd"),
                      Mos(P, 8, 1, "pv", "pcas", "v0ref"), Mos(P, 4, 1, "l1", "pcas", "x1"),
                      Mos(P, 4, 1, "l2", "pcas", "pg_amp"), Mos(P, 2, 20, "vdd", "pcas", "pcas")]))
 
-    # Ndio and Nsnk, three strings of three units each, in common centroid
-    for row, (first, second) in enumerate(((1, 1), (2, 2), (3, 3))):
-        dio = string_of(3, "nds", "nd", f"nd_{first}")
-        snk = string_of(3, "nss", "nd", f"ns_{second}")
-        order = [dio[0], snk[0], snk[1], dio[1], dio[2], snk[2]]
-        if row % 2:
-            order = [snk[0], dio[0], dio[1], snk[1], snk[2], dio[2]]
-        layout.row(ends(order))
+    # Ndio, Nsnk and Nfeed, three strings of three units each, one of each in every row and
+    # every place of a row
+    groups = {"dio": ("nds", "nd_"), "snk": ("nss", "ns_"), "feed": ("nfs", "nf_")}
+    for row, order in enumerate((("dio", "snk", "feed"), ("snk", "feed", "dio"), ("feed", "dio", "snk"))):
+        devices = []
+        for name in order:
+            drain, inner = groups[name]
+            devices += string_of(3, drain, "nd", f"{inner}{row + 1}")
+        layout.row(ends(devices))
 
     # fold sinks and bias diodes
     layout.row(ends([nunit("f1", "nb", 7), nunit("f2", "nb", 7), nunit("f2", "nb", 7), nunit("f1", "nb", 7),
@@ -1138,6 +1153,7 @@ def draw_core(cell_name="farl_core"):
     # NMOS cascodes and the ncas and nc diodes
     layout.row(ends([Mos(N, 5, 2, "nds", "ncas", "nd"), Mos(N, 5, 2, "nss", "ncas", "w_n318"),
                      Mos(N, 5, 2, "nss", "ncas", "w_n318"), Mos(N, 5, 2, "nds", "ncas", "nd"),
+                     Mos(N, 5, 2, "nfs", "ncas", "psg"), Mos(N, 5, 2, "nfs", "ncas", "psg"),
                      Mos(N, 5, 2, "f1", "nc", "x1"), Mos(N, 5, 2, "f2", "nc", "pg_amp"),
                      Mos(N, 1.5, 20, "ncb", "ncas", "ncas"), Mos(N, 1.5, 20, "vss", "ncas", "ncb"),
                      Mos(N, 1, 10, "vss", "nc", "nc")]))
