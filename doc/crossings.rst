@@ -426,3 +426,122 @@ What was not run
 Mismatch was not run at the crossings, and neither were the drift, psrr, noise
 and function testbenches. The core is not drawn yet, so every figure is from
 the schematic with estimated wire loads.
+
+Rerun with the source mirrored from its own diode
+-------------------------------------------------
+
+The ladder source was changed after the runs above (Psrc mirrored from a
+regular-Vt diode fed by a third copy of Ndio, see the record of the source and
+sink sizing). ``make crossings`` was run again on commit 0947d2d, on the
+schematic and without mismatch. Every row is met at every crossing. The
+buffer's own rows did not move, because the buffer did not change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - span (mV)
+     - tap error (%)
+     - V0 (mV)
+     - Isrc/Isink - 1 (%)
+     - start-up, 10 us ramp (us)
+     - stab_core (deg)
+     - stab_buf (deg)
+   * - ss_cold (CI's)
+     - 403.3
+     - 0.079
+     - 901.9
+     - -0.054
+     - 7.6
+     - 78.0
+     - 87.3
+   * - ss_hot_1v62
+     - 402.7
+     - 0.079
+     - 899.7
+     - -0.019
+     - 13.2
+     - 79.5
+     - 74.9
+   * - ff_cold_1v98
+     - 402.3
+     - 0.079
+     - 901.0
+     - +0.012
+     - 10.0
+     - 78.8
+     - 80.4
+   * - ff_cold_1v62
+     - 402.5
+     - 0.079
+     - 900.9
+     - -0.046
+     - 9.6
+     - 78.8
+     - 80.2
+   * - ff_hot_1v62
+     - 402.1
+     - 0.080
+     - 898.8
+     - -0.011
+     - 13.2
+     - 79.9
+     - 73.5
+   * - ss_lowrc_cold
+     - 403.2
+     - 0.080
+     - 901.6
+     - -0.200
+     - 8.8
+     - 78.3
+     - 76.5
+   * - ss_lowrc_hot
+     - 402.8
+     - 0.080
+     - 899.8
+     - -0.040
+     - 12.1
+     - 79.7
+     - 69.6
+   * - ff_highrc_cold_1v98
+     - 402.4
+     - 0.079
+     - 901.3
+     - +0.013
+     - 10.2
+     - 78.7
+     - 85.4
+   * - ff_highrc_hot_1v98
+     - 402.0
+     - 0.079
+     - 899.1
+     - +0.027
+     - 14.2
+     - 79.8
+     - 78.3
+   * - ff_highrc_cold_1v62
+     - 402.6
+     - 0.079
+     - 901.1
+     - -0.039
+     - 9.8
+     - 78.7
+     - 85.2
+   * - ff_highrc_hot_1v62
+     - 402.2
+     - 0.080
+     - 898.9
+     - -0.008
+     - 13.9
+     - 79.8
+     - 78.1
+
+With the 100 us ramp the span was within 1 % of final when the supply reached
+1.62 V at every crossing, so that start-up time reads 0. The forced cases (V0
+3 % off and the span 5 % high) give 0.080 % of tap error at the worst crossing.
+
+The ratio reads -0.20 % at ss_lowrc_cold. There the low resistors raise the
+core current, the diode node psg falls to 0.31 V, and the Nfeed cascode runs
+near triode. That moves w_p043 by about 0.03 % of span, well inside the tap
+rows, so nine strings were kept (twelve gave -0.09 % in a scratch operating
+point). It is recorded here rather than kept as a row.
