@@ -68,13 +68,12 @@ Findings on the plan
      - sigma(I_src / I_sink) of 0.285 % per side leaves w_p043 at 0.46 % and one
        unlucky seed set fails.
      - risks tap_err
-     - Ndio and Nsnk are now 9 units each, three strings of three, with their
-       cascodes biased out of triode (see RV1 below). The dc bench prints the
-       ratio as isrc_isnk_pct. sigma(I_src / I_sink) is 0.49 % in 300 ss_cold
-       samples, still above the plan's 0.45 %, and the PMOS pair is now the
-       larger part. The tap rows hold with mismatch.
+     - The source is now mirrored from its own diode, which a third copy of
+       Ndio feeds, so I_src / I_sink is two pairs of identical strings (see RV1
+       below). The dc bench prints the ratio as isrc_isnk_pct: sigma 0.249 % in
+       300 ss_cold samples, under the plan's 0.45 %.
      - rows tap_err, tap_err_p043 and tap_err_p039 at every corner
-     - rows met; the 0.45 % ratio target is missed (pending ``isrc_isnk_sigma``)
+     - met
    * - DR7
      - Headroom was taken from nominal taps.
      - risks span, tap_err
@@ -226,14 +225,17 @@ Findings from the first circuit's results
      - state
    * - RV1
      - sigma(I_src / I_sink) near 0.74 % with a systematic part near +0.4 %.
-     - The sink's cascode bias had put both NMOS bottom devices in triode (doc
-       failure note "Ladder sink in triode behind its cascode"). With the bias
-       fixed, the mean is +0.04 %. Ndio and Nsnk became 9 units each as three
-       strings of three. sigma is 0.49 % in 300 ss_cold samples; the PMOS pair
-       (3 core units a side) now gives 0.44 % of it.
+     - Attempt 1: the sink's cascode bias had put both NMOS bottom devices in
+       triode (failure note "Ladder sink in triode behind its cascode"). With the
+       bias fixed and Ndio and Nsnk at 9 units each (three strings of three), the
+       mean is +0.04 % and sigma 0.49 % in 300 ss_cold samples, most of it from
+       Psrc against Pref (3 core units a side). Attempt 2: a third copy of Ndio
+       (Nfeed) feeds a cascoded PMOS diode (Pdio), and Psrc mirrors Pdio, both
+       nine strings of two regular-Vt units (failure note "Source diode out of
+       headroom at ff_hot"). sigma is 0.249 % in 300 ss_cold samples, and the
+       systematic part is -0.054, 0.000 and +0.024 % at ss_cold, tt and ff_hot.
      - dc bench figure isrc_isnk_pct; doc/part1_record.rst
-     - systematic part fixed; the 0.35 % sigma target is missed (pending
-       ``isrc_isnk_sigma``)
+     - fixed
    * - RV2
      - V0's sigma under mismatch is 8.5 to 9.9 mV.
      - The buffer's load is now pfet_01v8_lvt w=4 l=8 and its offset sigma
