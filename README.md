@@ -81,7 +81,7 @@ Every link between units of every string is the same met2 bar, so wire
 resistance scales all units alike. Extraction is capacitance only, so the
 script prints each string's link and end wiring resistance from the drawn
 squares and the kit's sheet and contact values (`tests/test_links.py` bounds
-them):
+them). doc/layout.rst gives the arrays and their centroids.
 
 | string | units | link per unit (ohm) | end wiring (ohm) | end wiring / string |
 |---|---|---|---|---|
