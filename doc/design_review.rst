@@ -205,8 +205,8 @@ Findings on the drawing plan
        two head stacks, along a row or across a row gap, 2.113 ohm from the
        kit's sheet and contact values. The script prints each string's link per
        unit and its end wiring, counting the straps, tracks and buses that carry
-       the string's current. R0's end wiring is the largest share, 9.4 ohm or
-       0.076 % of R0, because vq runs straight from R0 into the pnp array.
+       the string's current. R0's end wiring is the largest share, 9.1 ohm or
+       0.074 % of R0, because vq runs straight from R0 into the pnp array.
      - ``tests/test_links.py`` (links within 0.01 % of a unit, end wiring within
        0.1 % of each string, a planted long link and a missing string both fail)
      - met

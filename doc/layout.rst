@@ -93,7 +93,7 @@ when it runs. The end wiring counts the wires that carry the string's current
 beyond its own units: R0's end to the Q2 emitters (a met3 column straight from
 R0's pin into the pnp array, then one eighth of an emitter branch), R1a's end
 to Q1 (a 3 um met4 strap round the resistor array), and the tracks and buses
-from Rv0's and the ladder's ends. R0 is the tightest, 9.4 ohm against its
+from Rv0's and the ladder's ends. R0 is the tightest, 9.1 ohm against its
 12.3 kOhm.
 
 Extraction is capacitance only. The extracted netlist keeps one device per

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from farl import ladder  # noqa: E402
-from farl.ladder import SEGMENTS, TAPS  # noqa: E402
+from farl.ladder import TAPS  # noqa: E402
 
 GRID = 0.005
 
@@ -570,7 +570,6 @@ def ladder_cell():
 
 # core resistors: unit counts and ports
 R1_UNITS, R0_UNITS, RV0_UNITS = 92, 10, 136
-CORE_PORTS = ["va", "vb", "vq", "v0ref", "vss"]
 
 
 def ring_path(bottom, top, left, right, start, step):
@@ -758,7 +757,7 @@ class Layout:
         self.tracks.setdefault(net, []).append((y, x_from, width))
 
     def row(self, devices, x0=0.0):
-        """Devices side by side with a tap column at each end; returns the row's height."""
+        """Devices side by side with a tap column at each end, between two channels of tracks."""
         cell = self.cell
         pmos = devices[0].pmos
         supply = "vdd" if pmos else "vss"
@@ -810,7 +809,6 @@ class Layout:
 
         self.top = y_above + len(above) * TRACK_PITCH + 0.4
         self.right = max(self.right, x)
-        return self.top
 
     def buses(self, ports, order=None):
         """A met3 bus for every net at the right, joined to each of its tracks; a net with a
@@ -974,25 +972,25 @@ def passives(layout, emitters):
     # vq: ring column 1 runs up to R0's pin, a met4 bar joins ring column 2 at the array top
     x_ring, x_ring2 = grid["ring"]
     box(cell, M3, x_ring - 1.0, top, x_ring + 1.0, pin["vq"][1] + 1.0)
-    strap_via3(cell, x_ring, top + 0.5, 1.0)
+    ring_cuts = strap_via3(cell, x_ring, top + 0.5, 1.0)
     strap_via3(cell, x_ring2, top + 0.5, 1.0)
     box(cell, M4, x_ring - 0.5, top, x_ring2 + 0.5, top + 1.0)
-    branch = wire("r0", "met2", 1.0, [(x_ring, 0), (x_ring2, 0)], [("via1", 9), ("via2", 4), ("via3", 1)])
+    branch = wire("r0", "met2", 1.0, [(x_ring, 0), (x_ring2, 0)], [("via1", 9), ("via2", 4), ("via3", ring_cuts)])
     strings["r0"]["ends"].append(wire("r0", "met3", 2.0, [(x_ring, top), (x_ring, pin["vq"][1])]))
     strings["r0"]["ends"].append({"ohm": record_ohm(branch) / 8, "string": "r0"})
 
     # va: Q1's column up to the strap, which comes round the right of the resistors from R1a's pin
     x_q1 = grid["centre"]
     box(cell, M3, x_q1 - 0.5, grid["centre_y"], x_q1 + 0.5, strap_y + 1.0)
-    strap_via3(cell, x_q1, strap_y, 3.0)
+    q1_cuts = strap_via3(cell, x_q1, strap_y, 3.0)
     x_va, y_va, _ = pin["va"]
     y_over = oy + by1 + 2.0
     box(cell, M3, x_va - 1.0, y_va, x_va + 1.0, y_over + 1.0)
-    strap_via3(cell, x_va, y_over, 2.0)
+    pin_cuts = strap_via3(cell, x_va, y_over, 2.0)
     path = [(x_va, y_over), (x_side, y_over), (x_side, strap_y), (x_q1, strap_y)]
     for (xa, ya), (xb, yb) in zip(path, path[1:]):
         box(cell, M4, min(xa, xb) - 1.5, min(ya, yb) - 1.5, max(xa, xb) + 1.5, max(ya, yb) + 1.5)
-    strings["r1a"]["ends"].append(wire("r1a", "met4", 3.0, path, [("via3", 16), ("via3", 36)]))
+    strings["r1a"]["ends"].append(wire("r1a", "met4", 3.0, path, [("via3", pin_cuts), ("via3", q1_cuts)]))
 
     # the core resistors' other pins to the channel; vss joins the pnp bases' column there
     for net in ("vss", "v0ref", "vb"):

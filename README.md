@@ -85,8 +85,8 @@ them). doc/layout.rst gives the arrays and their centroids.
 
 | string | units | link per unit (ohm) | end wiring (ohm) | end wiring / string |
 |---|---|---|---|---|
-| r1a | 92 | 2.113 | 11.8 | 0.0104% |
-| r0 | 10 | 2.113 | 9.4 | 0.0763% |
+| r1a | 92 | 2.113 | 11.7 | 0.0103% |
+| r0 | 10 | 2.113 | 9.1 | 0.0737% |
 | r1b | 92 | 2.113 | 10.5 | 0.0093% |
 | rv0 | 136 | 2.113 | 52.2 | 0.0311% |
 | ladder | 184 | 2.113 | 75.7 | 0.0333% |
