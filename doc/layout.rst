@@ -42,6 +42,9 @@ the ladder's order is a table found by a search that weighed the centroids of
 the tap sets (each tap against w_0), since those set the tap errors. The script
 refuses a table that no longer fits the segments in farl/ladder.py.
 
+The offsets below are computed from the unit places that the script draws
+(``ladder_order()``, ``core_res_layout()`` and ``unit_xy()`` at commit 1054250).
+
 .. list-table:: Centroid offsets from the array's centre (um, x and y)
    :header-rows: 1
 
@@ -84,9 +87,10 @@ Links and end wiring
 Columns are 1.89 um apart and rows 8.99 um, so two facing heads across the gap
 between rows are exactly one column pitch apart. A link along a row and a link
 between rows are then the same met2 bar between two identical head stacks (mcon,
-met1, a 3 x 3 via1 array), 2.113 ohm from the kit's sheet and contact values. A
-two-dimensional solve of the drawn heads gave 2.0171 and 2.0178 ohm for the two
-directions. Current stays off li1 except where it lands the head contacts.
+met1, a 3 x 3 via1 array), 2.113 ohm from the kit's sheet and contact values as
+``make layout`` prints it. A two-dimensional solve of the drawn heads, a scratch
+run during drawing that is not kept in the repository, gave 2.0171 and 2.0178
+ohm for the two directions. Current stays off li1 except where it lands the head contacts.
 
 The script prints each string's link resistance per unit and its end wiring
 when it runs. The end wiring counts the wires that carry the string's current
@@ -94,7 +98,7 @@ beyond its own units: R0's end to the Q2 emitters (a met3 column straight from
 R0's pin into the pnp array, then one eighth of an emitter branch), R1a's end
 to Q1 (a 3 um met4 strap round the resistor array), and the tracks and buses
 from Rv0's and the ladder's ends. R0 is the tightest, 9.1 ohm against its
-12.3 kOhm.
+12.3 kOhm, in the report that ``make layout`` prints at commit 1054250.
 
 Extraction is capacitance only. The extracted netlist keeps one device per
 unit (859 devices, no m), so every unit draws its own mismatch.

@@ -98,7 +98,7 @@ and the transistors).
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit b6e1172 on 2026-12-22, with
+Figures from `.ci/run` on a clean clone of commit 1054250 on 2026-12-22, with
 shared/ beside it (its build/signoff/*/spec/table.md). Corners are tt (27 C,
 1.8 V), ss_cold (slow, -20 C, 1.62 V, high resistors) and ff_hot (fast, 85 C,
 1.98 V, low resistors). Mismatch rows are the mean plus or minus 3 sigma of 30
@@ -155,7 +155,7 @@ block's shortest bench at the crossings of the specification's ranges, outside
 CI (doc/crossings.rst).
 
 The whole of `.ci/run` (packages, pytest, the layout and `signoff run` on both
-configurations) took 6 min 50 s on 8 cores in the run above.
+configurations) took 7 min 23 s on 8 cores in the run above.
 
 The project needs the sign-off command `signoff` (`signoff help`), ngspice 45,
 Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. Only a last line
