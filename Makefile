@@ -3,8 +3,9 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+RUN ?= build/signoff/farl
 
-.PHONY: all deps function check test signoff layout gmid ladder crossings
+.PHONY: all deps function check test signoff layout model params plots gmid ladder crossings
 
 all: deps function
 
@@ -24,8 +25,23 @@ test:
 layout:
 	$(PYTHON) layout/farl_core.py
 
+# Verilog-A model for ngspice, and each corner's parameters fitted to the extracted core
+model: layout
+	mkdir -p build/model
+	openvaf model/farl_model.va -o build/model/farl_model.osdi
+	signoff sim signoff/farl.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/model/fit
+	@for corner in tt ss_cold ff_hot; do cp build/model/fit/spec/model/$$corner/farl_model_$$corner.inc build/model/; done
+
+# commit what `make model` wrote; signoff's rebuilt check compares the two
+params: model
+	cp build/model/farl_model_*.inc model/
+
+# datasheet plots from a whole run of signoff/farl.toml
+plots:
+	$(PYTHON) -m farl.plots $(RUN)
+
 # every configuration, whole; only a last line of SIGNOFF PASS is signed off
-signoff: layout
+signoff: layout model
 	@set -e; for config in $(RUNS); do echo "== signoff run $$config"; signoff run $$config; done
 
 # generated sources, committed with their generators

@@ -949,7 +949,9 @@ def passives(layout, emitters):
     # channel over the pnp array and the MIM
     x_pnp = 11.52
     top = base + MIM_L + 6.0
-    channel_nets = ["vss", "va", "v0ref", "vb", TAPS[0]]
+    # ladder pins in the lower half leave through the channel, the others over the ladder
+    above = sorted(net for net, p in ladder_pins.items() if p[2] > (ly0 + ly1) / 2)
+    channel_nets = ["vss", "va", "v0ref", "vb"] + [net for net in TAPS if net in ladder_pins and net not in above]
     channel = {net: top + 2.0 + index * 1.6 for index, net in enumerate(channel_nets)}
     strap_y = top + 2.0 + len(channel_nets) * 1.6 + 1.5
     row_y = strap_y + 3.5
@@ -1006,7 +1008,6 @@ def passives(layout, emitters):
 
     # ladder pins: those below to the channel, those above to tracks over the ladder
     above_y = loy + ly1 + 1.5
-    above = sorted(net for net, p in ladder_pins.items() if p[2] > (ly0 + ly1) / 2)
     for net, (layer, x, y, w, h) in ladder_pins.items():
         x, y = lox + x, loy + y
         if net in above:
