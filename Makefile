@@ -4,6 +4,8 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 RUN ?= build/signoff/farl
+CORE_RUN ?= build/signoff/farl_core
+LABEL ?= run in $(RUN)
 
 .PHONY: all deps function check test signoff layout model params plots gmid ladder crossings
 
@@ -36,9 +38,10 @@ model: layout
 params: model
 	cp build/model/farl_model_*.inc model/
 
-# datasheet plots from a whole run of signoff/farl.toml
+# datasheet plots and table of results from whole runs of both configurations
 plots:
 	$(PYTHON) -m farl.plots $(RUN)
+	$(PYTHON) -m farl.results "$(LABEL)" --farl $(RUN) --core $(CORE_RUN)
 
 # every configuration, whole; only a last line of SIGNOFF PASS is signed off
 signoff: layout model

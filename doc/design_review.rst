@@ -184,6 +184,30 @@ Findings on the drawing plan
      - met; q2_open takes the drift to 105.6 to 108.9 ppm/C at the three
        corners, and the misstrapped unit fails LVS on the 11- and 9-unit
        segments
+   * - DR12
+     - The span moves only about 0.2 % over -20 to 85 C, so a model with no
+       temperature term, or one that never sees $temperature, meets
+       model_agree's 0.3 % at every corner.
+     - false pass
+     - Project row model_drift: the model's box drift within 3 ppm/C of the
+       transistors', worst over both supply ends and the corner's own supply.
+       The compiled model runs at every check temperature of the bench.
+     - row model_drift; ``tests/test_model.py`` runs the compiled model against
+       a recorded tt sweep with a and b forced to zero (model_err_pct 0.158 %,
+       a pass, drift gap 19.6 ppm/C, a fail) and a patched copy of the model
+       that never sees the temperature (also a fail)
+     - met; 0.23 to 0.38 ppm/C at the three corners
+   * - DR13
+     - w_p017 one unit low leaves the span, and so model_err_pct, unchanged,
+       and the model copies r_k from the faulty transistors.
+     - fault not caught
+     - Project row model_tap: the model's worst tap error against
+       w / 0.318310 x span at 27 C, at most 0.2 % of span. The fault
+       w_p017_low patches farl/ladder.py, which the ladder's netlist and the
+       layout script both read, so LVS still matches.
+     - fault w_p017_low (spec:model_tap, signoff/farl.toml)
+     - met; the clean design reads 0.080 % at every corner (w_n097's whole
+       units), the fault 0.556 to 0.558 % (caught at all three corners)
    * - DR14
      - An extraction that merged parallel units into one device with m would
        give them one mismatch draw.

@@ -1,0 +1,272 @@
+FARL kernel-weight reference
+============================
+
+FARL gives the six distinct weights of a 5x5 Laplacian-of-Gaussian kernel
+(sigma = 1.0) as voltages, for the analog multipliers of an image sensor's
+column processor. It runs on SKY130 from one supply of 1.62 to 1.98 V over -20
+to 85 C. Each tap sits at V0 + w x 400 mV / 0.318310, with V0 = 0.9 V, so the
+multipliers see a weight as a voltage above or below the zero tap w_0.
+
+A current-mode (Banba) bandgap sets a leg current that is flat in temperature.
+A PMOS source and a matched NMOS sink pass copies of it through a string of 184
+identical res_high_po units, and a two-stage buffer holds w_0 at 0.9 V. The
+span (w_0 against w_n318) is the sink current times 162 units. Because the
+bandgap's resistors are the same unit, neither the unit's value nor its
+temperature coefficient appears in the span, and the kernel's shape rests on
+whole unit counts.
+
+::
+
+    vdd ─┬───────────────┬──────────────────────┬──────────────┐
+     ┌───┴─────┐   ┌─────┴──────┐   pg   ┌──────┴──────┐ v0ref ┌┴─────────┐
+     │ start-up├──►│ bandgap    │◄───────┤ mirrors     ├──────►│ V0 buffer├─► w_0
+     └─────────┘   │ core + amp │        │ source, sink│       └──────────┘
+                   └────────────┘        └──┬───────┬──┘
+                                            │ladder │
+      w_p043 ─[2]─ w_p039 ─[11]─ w_p017 ─[9]─ w_0 ─[49]─ w_n097 ─[113]─ w_n318
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - weight w
+     - nominal (V)
+     - output resistance at tt (kOhm)
+   * - w_p043
+     - 0.043079
+     - 0.9541
+     - 27.2
+   * - w_p039
+     - 0.039193
+     - 0.9493
+     - 24.7
+   * - w_p017
+     - 0.017490
+     - 0.9220
+     - 11.1
+   * - w_0
+     - 0
+     - 0.9000
+     - 0.044
+   * - w_n097
+     - -0.096532
+     - 0.7787
+     - 60.5
+   * - w_n318
+     - -0.318310
+     - 0.5000
+     - 200
+   * - vdd
+     - supply
+     - 1.62 to 1.98
+     -
+   * - vss
+     - ground
+     - 0
+     -
+
+The taps other than w_0 are points on the ladder, so they must drive gates only.
+A DC load of 20 nA on w_n318 moves it by 4 mV. Each tap was simulated with 1 pF
+of nfet_01v8 gates (two w=10 l=6.7 devices) as its load.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+   * - supply vdd
+     - 1.62 to 1.98 V, driven through 10 ohm in every testbench
+   * - temperature
+     - -20 to 85 C
+   * - tap load
+     - 1 pF of MOS gates a tap, no DC current
+   * - corners
+     - tt (27 C, 1.8 V), ss_cold (slow, -20 C, 1.62 V, high resistors),
+       ff_hot (fast, 85 C, 1.98 V, low resistors)
+
+At typical the settled taps are 0.9565, 0.9515, 0.9241, 0.9017, 0.7798 and
+0.4985 V (function bench at tt), and the supply current is 66.1 uA. The span is
+403.2 mV there, 0.8 % above 400 mV, because whole units can't centre it without
+moving the drift.
+
+Results
+-------
+
+The table below comes from ``.ci/run`` on a clean clone of commit COMMIT_CI, with
+an empty HOME, on 2026-12-22. It lists every row of ``signoff/farl.toml`` and
+``signoff/farl_core.toml``, with the limit, the worst value (or the range, for
+two-sided and 3-sigma rows) and its corner. Mismatch rows are the mean plus or
+minus 3 sigma of 30 fixed-seed samples at tt, ss_cold and ff_hot.
+
+Every testbench of ``signoff/farl.toml`` runs the extracted farl_core (C-only
+extraction of the drawn core) with the start-up and the V0 buffer as
+schematic. The sign-off tool's own table calls these rows "on the schematic",
+because two of the three cells it lists are schematic. core_span and the
+layout checks come from ``signoff/farl_core.toml``, which extracts and
+simulates the drawn core alone. The model rows compare the compiled Verilog-A
+model with that extracted core. snr is an estimate from .noise.
+
+.. include:: results.rst
+
+Rows marked "project" in ``signoff/farl.toml`` were added after the plan was
+fixed (V0's level, signed tap errors, power-up under mismatch, and the model's
+temperature term and tap error). They gate like the specification's rows.
+
+Both planted circuit faults are caught in the same run. One Q2 left open takes
+the drift to 105.6 to 108.9 ppm/C (spec:drift), and w_p017 one ladder unit low
+takes the model's tap error to 0.556 to 0.558 % (spec:model_tap). The layout
+fault, a ladder unit strapped into the wrong segment, fails LVS.
+
+Layout
+------
+
+.. image:: farl_core_layout.png
+
+The drawn core (bandgap core, error amplifier, mirrors and ladder) is
+333.7 x 662.8 um, and signoff reports farl_core.area_um2 = 221,414 um2. The
+start-up and the V0 buffer are not drawn yet, so they are not in that figure.
+The layout and its matching are described in the layout document.
+
+Curves
+------
+
+All plots come from ``python3 -m farl.plots build/signoff/farl``, run in the
+clean clone of the CI run named under Results.
+
+.. image:: plot_span_temp.png
+
+Span over temperature at each corner's own supply, from the model testbench's
+sweep of the extracted core (solid) and the fitted model (dashed). The curve is
+a bandgap's parabola, with its top near 25 C.
+
+.. image:: plot_tap_errors.png
+
+Signed tap errors of the four taps whose error is not zero by construction.
+The bars are the mean plus or minus 3 sigma of 30 samples of the dc testbench,
+and the dots the function testbench's nominal run.
+
+.. image:: plot_startup.png
+
+Span after the supply ramp starts, for 10 and 100 us ramps at -20 and 85 C. The
+taps are not valid during the ramp. The span swings from about -390 to
++840 mV (ss_cold, 100 us, -20 C) while the buffer and the mirrors come up, and
+settles within 1 % by 17.1 us after the supply reaches 1.62 V in the worst case.
+
+.. image:: plot_psrr_noise.png
+
+Rejection of the supply by the span, and the span's noise density. Rejection
+falls from 63 dB at DC to about 3 dB near 1 to 2 MHz, so supply ripple there
+reaches the taps almost undamped.
+
+.. image:: plot_record.png
+
+The record at ff_hot, its worst corner: the shift of each row's zero crossing
+between the realised and the ideal kernel.
+
+Model
+-----
+
+``model/farl_model.va`` is a DC model for system simulation. Each tap is a
+voltage source behind its own output resistance:
+
+    v_tap = V0(T, vdd) + r_tap x span(T, vdd)
+
+    span(T, vdd) = s0 (1 + a dT + b dT^2)(1 + p (vdd - 1.8))
+
+    V0(T, vdd) = v00 (1 + v0a dT + v0b dT^2)(1 + v0p (vdd - 1.8))
+
+with dT = T - 27 C. The supply draws idd0 + gdd (vdd - 1.8). The model holds
+no noise, no dynamics and no start-up, and is valid only inside the operating
+conditions above.
+
+The model testbench (``python3 -m farl.model_bench``, the command bench model
+of ``signoff/farl.toml``) makes the parameters at each corner from the
+extracted core. It sweeps -20 to 85 C in 7.5 C steps at 1.62 V, 1.98 V and the
+corner's own supply, fits s0, a, b (and v00, v0a, v0b) through -20, 32.5 and
+85 C, takes r_tap at 27 C, p and v0p from 10 mV supply steps, and each output
+resistance from a small load current (20 nA on the ladder taps, 1 uA on w_0).
+It then runs the compiled model in ngspice at the same 36 other points (12
+temperatures at three supplies) and prints the model's worst span error, the
+gap between the model's and the transistors' box drift, the model's worst tap
+error at 27 C and the record's zero-crossing shift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - parameter card
+     - s0 (mV)
+     - a (1/C)
+     - b (1/C2)
+     - p (1/V)
+   * - tt
+     - model/farl_model_tt.inc
+     - 403.18
+     - -3.62e-6
+     - -5.39e-7
+     - -1.15e-3
+   * - ss_cold
+     - model/farl_model_ss_cold.inc
+     - 403.58
+     - -5.83e-6
+     - -5.35e-7
+     - -1.48e-3
+   * - ff_hot
+     - model/farl_model_ff_hot.inc
+     - 402.84
+     - -1.83e-6
+     - -5.41e-7
+     - -8.94e-4
+
+The cards are written by ``make model`` into build/model/ and copied into
+model/ by ``make params``. The sign-off run checks that the committed cards
+equal the ones just fitted. To use the model in ngspice:
+
+::
+
+    openvaf model/farl_model.va -o farl_model.osdi
+
+    * in the deck
+    .include model/farl_model_tt.inc
+    Nref vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 farl_tt
+
+    * in .control, before the first analysis
+    pre_osdi farl_model.osdi
+
+The card's model name is farl_<corner>. Use the card of the process corner
+being simulated, and let the simulator's temperature and the supply node drive
+the rest.
+
+Record
+------
+
+``farl/record.py`` shows what the realised kernel does to an image. It builds a
+128 x 128 step edge tilted 5 degrees from vertical, so that the rows sample
+every sub-pixel phase, and convolves it with the ideal kernel and with the
+kernel that the model's taps give at each corner (weight = (v_tap - v_w_0) x
+0.318310 / 400 mV). The figure zc_shift_px is the largest shift of a row's zero
+crossing between the two. A kernel scaled as a whole has the same crossings, so
+the record sees only ratio errors, not the span's own error. The realised
+kernels move the crossings by 0.0091 to 0.0099 px. Each of the four taps
+whose error is not zero (0.03 to 0.08 % of span, from whole units and the
+source-to-sink ratio) adds 0.002 to 0.003 px at ff_hot. One unit off on w_p017
+would shift them by 0.026 px.
+
+Sign-off
+--------
+
+The specification has no logic, so there is no logic testbench, OpenROAD flow
+or logic fault. Both configurations end SIGNOFF PASS in the CI run named under
+Results. ``signoff run --release`` was run once on each configuration in that
+clone: see the closing state below.
+
+Still open in ``signoff/pending`` are the stretch row psrr_100k (29.3 dB at
+ss_cold against 30 dB, which gates nothing) and V0's spread, 6.4 to 6.9 mV
+sigma against the 3 mV aimed at. V0's row v0_mismatch is met, and the spread
+comes from v0ref, the core current into Rv0, which follows the span.

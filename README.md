@@ -98,50 +98,27 @@ and the transistors).
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 1054250 on 2026-12-22, with
-shared/ beside it (its build/signoff/*/spec/table.md). Corners are tt (27 C,
-1.8 V), ss_cold (slow, -20 C, 1.62 V, high resistors) and ff_hot (fast, 85 C,
-1.98 V, low resistors). Mismatch rows are the mean plus or minus 3 sigma of 30
-fixed-seed samples.
+Main figures from `.ci/run` on a clean clone of commit COMMIT_CI on 2026-12-22,
+with shared/ beside it. The datasheet (doc/datasheet.rst) lists every row of
+both configurations with its corner, source and run, the area, the model and
+the plots. "Extracted core" means the drawn farl_core, C-only extraction, with
+the start-up and buffer as schematic.
 
-Every bench of `signoff/farl.toml` runs the extracted farl_core (C-only, from
-build/gds/farl_core.gds) with the start-up and the V0 buffer as schematic, so
-"extracted core" below means exactly that. The tool's own table calls these
-rows "on the schematic", because two of the three cells it lists are schematic.
-The specification asks only for span, tap_err, drift and psrr_dc on the
-extracted core; snr, startup, function and stability run on it too. core_span
-is judged in `signoff/farl_core.toml` (kind analog) with DRC, LVS and
-extraction. `signoff/farl.toml` ends SIGNOFF OPEN, with model_agree the only
-binding row open, and `signoff/farl_core.toml` ends SIGNOFF PASS. Both planted
-faults are caught: one Q2 left open takes the drift to 105.6 to 108.9 ppm/C
-(spec:drift), and a ladder unit strapped into the wrong segment fails LVS.
+| row | limit | worst | corner | source |
+|---|---|---|---|---|
+| span, 3 sigma of 30 samples | 380 to 420 mV | 393.8 to 412.8 mV | ss_cold | extracted core |
+| tap_err, 3 sigma of 30 samples | at most 0.5 % of span | 0.168 % | ss_cold | extracted core |
+| drift, box method | at most 60 ppm/C | 20.7 ppm/C | ss_cold | extracted core |
+| psrr_dc | at least 45 dB | 63.2 dB | ss_cold | extracted core |
+| snr, 10 Hz to 1 MHz (estimate from .noise) | at least 60 dB | 68.0 dB | ss_cold | extracted core |
+| startup | at most 50 us | 17.1 us | ss_cold, 10 us ramp, 85 C | extracted core |
+| idd | at most 120 uA | 66.1 uA | tt | extracted core |
+| model_agree | at most 0.3 % | 0.0092 % | ss_cold | model against extracted core |
+| core_span, drawn core alone | 380 to 420 mV | 402.0 to 403.3 mV | ff_hot, ss_cold | extracted core |
+| area of farl_core | reported | 221,414 um2 | | layout |
 
-| row | figure | limit | worst | where | view |
-|---|---|---|---|---|---|
-| function_tt | Whole circuit after power-up, worst tap against its nominal level | at most 5.5 % | 0.7957 % | tt | extracted core |
-| function | the same at every corner | at most 5.5 % | 0.8293 % | ss_cold | extracted core |
-| span | Span, 3 sigma of 30 samples | 380 to 420 mV | 393.8 to 412.8 mV | ss_cold | extracted core |
-| tap_err | Worst tap error, 3 sigma of 30 samples | at most 0.5 % of span | 0.1676 % | ss_cold | extracted core |
-| drift | Span drift, box method, -20 to 85 C | at most 60 ppm/C | 20.72 ppm/C | ss_cold | extracted core |
-| psrr_dc | Span rejection of supply at DC | at least 45 dB | 63.25 dB | ss_cold | extracted core |
-| snr | Span over noise, 10 Hz to 1 MHz (estimate from .noise) | at least 60 dB | 67.96 dB | ss_cold | extracted core |
-| startup | Span within 1 % after the supply reaches 1.62 V (12 cases) | at most 50 us | 17.08 us | ss_cold ramp_us=10 temp=85 | extracted core |
-| idd | Supply current, settled | at most 120 uA | 66.06 uA | tt | extracted core |
-| stab_core | Core loop phase margin | at least 45 deg | 76.4 deg | ss_cold | extracted core |
-| stab_buf | V0 buffer loop phase margin | at least 45 deg | 68.18 deg | ff_hot | extracted core |
-| model_agree | Model against transistors, span over temperature | at most 0.3 % | not built |  |  |
-| drift_mismatch | Span drift, 3 sigma of 30 samples (stretch) | at most 100 ppm/C | 41.48 ppm/C | tt | extracted core |
-| psrr_100k | Span rejection of supply at 100 kHz (stretch) | at least 30 dB | 29.32 dB, missed | ss_cold | extracted core |
-| zc_shift | Zero-crossing shift of a step edge (stretch) | none | not built |  |  |
-| v0 | V0 after power-up (project) | 873 to 927 mV | 899.2 to 901.9 mV | ff_hot, ss_cold | extracted core |
-| v0_mismatch | V0, 3 sigma of 30 samples (project) | 873 to 927 mV | 881.1 to 920.6 mV | ss_cold | extracted core |
-| function_mismatch | Power-up with mismatch, every one of 30 samples (project) | at most 5.5 % | 3.086 % | ss_cold sample 24 | extracted core |
-| tap_err_p043 | Signed error of w_p043, 3 sigma (project) | -0.5 to 0.5 % | -0.08546 to 0.1859 % | ss_cold | extracted core |
-| tap_err_p039 | Signed error of w_p039, 3 sigma (project) | -0.5 to 0.5 % | -0.07918 to 0.1544 % | ss_cold | extracted core |
-| tap_err_p017 | Signed error of w_p017, 3 sigma (project) | -0.5 to 0.5 % | 0.0009876 to 0.136 % | ss_cold, tt | extracted core |
-| tap_err_n097 | Signed error of w_n097, 3 sigma (project) | -0.5 to 0.5 % | -0.03318 to 0.1837 % | ss_cold | extracted core |
-| core_span | Span of the drawn core alone (signoff/farl_core.toml) | 380 to 420 mV | 402.0 to 403.3 mV | ff_hot, ss_cold | extracted core |
-| drc, lvs, pex | farl_core in Magic and KLayout DRC, netgen LVS, C-only extraction | clean, match | pass |  | layout |
+Both `signoff/farl.toml` and `signoff/farl_core.toml` end SIGNOFF PASS, and
+their three planted faults are caught.
 
 ## Using it
 
@@ -150,18 +127,20 @@ Two commands set up a fresh machine and check it:
     make          # Python packages, then the whole circuit at typical: taps, span and tap errors
     make check    # pytest, then `signoff run` on every configuration in signoff/
 
-`make check` draws the core first (`make layout`). `make crossings` runs each
-block's shortest bench at the crossings of the specification's ranges, outside
-CI (doc/crossings.rst).
+`make check` draws the core first (`make layout`) and fits the model (`make
+model`). `make crossings` runs each block's shortest bench at the crossings of
+the specification's ranges, outside CI (doc/crossings.rst). `make params`
+copies the fitted model cards into model/ for committing, and `make plots`
+redraws the datasheet's plots from a run folder (`RUN=build/signoff/farl`).
 
 The whole of `.ci/run` (packages, pytest, the layout and `signoff run` on both
 configurations) took 7 min 23 s on 8 cores in the run above.
 
 The project needs the sign-off command `signoff` (`signoff help`), ngspice 45,
-Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. Only a last line
-of SIGNOFF PASS from `signoff run` is signed off. Until every part is built
-`signoff/farl.toml` ends SIGNOFF OPEN, and what is still open is listed in
-`signoff/pending`, which CI prints.
+OpenVAF, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. Only a
+last line of SIGNOFF PASS from `signoff run` is signed off. What is still open
+(a stretch row and a project aim) is listed in `signoff/pending`, which CI
+prints.
 
 | folder | contents |
 |---|---|
@@ -169,10 +148,11 @@ of SIGNOFF PASS from `signoff run` is signed off. Until every part is built
 | layout/ | the gdstk script of farl_core and the picture's generator |
 | benches/ | ngspice decks, one for each row, and the tap load (1 pF of nfet_01v8 gates) |
 | crossings/ | the crossings configuration and its forced dc bench |
-| farl/ | gm/ID sweep, ladder generator, Banba sweep for n1 and n0, measurements |
+| farl/ | gm/ID sweep, ladder generator, Banba sweep for n1 and n0, measurements, model bench, record, datasheet plots and table |
+| model/ | the Verilog-A model and its fitted parameter cards, one a corner (generated by `make model`) |
 | signoff/ | farl.toml and farl_core.toml, the locked limits, pending |
 | tests/ | pytest; written inputs in cases/, planted faults in faults/ |
-| doc/ | design review, crossings, records of the sizing, failure notes, layout picture |
+| doc/ | datasheet, design review, crossings, records of the sizing, failure notes, plots |
 
 `make gmid` regenerates the gm/ID tables and `make ladder` the ladder netlist.
 `python3 -m farl.banba_sweep` prints span and drift for a range of n1.
