@@ -91,14 +91,15 @@ Operating conditions
        ff_hot (fast, 85 C, 1.98 V, low resistors)
 
 At typical the settled taps are 0.9565, 0.9515, 0.9241, 0.9017, 0.7798 and
-0.4985 V (function bench at tt), and the supply current is 66.1 uA. The span is
+0.4985 V (function bench at tt, in the same run). The supply current is 66.1 uA at tt, 59.1 uA
+at ss_cold and 74.8 uA at ff_hot, including the V0 buffer. The span is
 403.2 mV there, 0.8 % above 400 mV, because whole units can't centre it without
 moving the drift.
 
 Results
 -------
 
-The table below comes from ``.ci/run`` on a clean clone of commit COMMIT_CI, with
+The table below comes from ``.ci/run`` on a clean clone of commit 582eae6, with
 an empty HOME, on 2026-12-22. It lists every row of ``signoff/farl.toml`` and
 ``signoff/farl_core.toml``, with the limit, the worst value (or the range, for
 two-sided and 3-sigma rows) and its corner. Mismatch rows are the mean plus or
@@ -161,8 +162,8 @@ settles within 1 % by 17.1 us after the supply reaches 1.62 V in the worst case.
 .. image:: plot_psrr_noise.png
 
 Rejection of the supply by the span, and the span's noise density. Rejection
-falls from 63 dB at DC to about 3 dB near 1 to 2 MHz, so supply ripple there
-reaches the taps almost undamped.
+falls from 63 to 69 dB at DC to about 3 dB near 1 to 2 MHz, so supply ripple
+there reaches the span almost undamped.
 
 .. image:: plot_record.png
 
@@ -262,11 +263,32 @@ Sign-off
 --------
 
 The specification has no logic, so there is no logic testbench, OpenROAD flow
-or logic fault. Both configurations end SIGNOFF PASS in the CI run named under
-Results. ``signoff run --release`` was run once on each configuration in that
-clone: see the closing state below.
+or logic fault. In the clone of the CI run named under Results, ``signoff run
+--release`` was run once on each configuration after CI, and both ended
+SIGNOFF PASS:
 
-Still open in ``signoff/pending`` are the stretch row psrr_100k (29.3 dB at
-ss_cold against 30 dB, which gates nothing) and V0's spread, 6.4 to 6.9 mV
-sigma against the 3 mV aimed at. V0's row v0_mismatch is met, and the spread
-comes from v0ref, the core current into Rv0, which follows the span.
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - checks passed
+     - not applicable
+     - faults caught
+   * - signoff/farl.toml
+     - lock, rebuilt (three model cards), spec (21 items)
+     - logic, liberty, arcs, reference (no Liberty, the rows judge the
+       transistors and the model), goals (none bounded)
+     - q2_open (spec:drift), w_p017_low (spec:model_tap)
+   * - signoff/farl_core.toml
+     - lock, pex, lvs, spec (core_span), drc (Magic and KLayout)
+     - lef, rebuilt, goals
+     - ladder_unit_misstrapped (lvs)
+
+Two items stay in ``signoff/pending``, and neither gates a release. The
+stretch row psrr_100k misses at ss_cold (29.3 dB against 30 dB at 100 kHz).
+At 100 kHz w_0 itself moves at -23.6 dB, so the rest is the V0 buffer's own
+rejection, and a 20 pF capacitor from pg to vdd that reached 30.8 dB was not
+kept for its area.
+V0's spread under mismatch, 6.4 to 6.9 mV sigma, misses the 3 mV we aimed at,
+while its row v0_mismatch is met. That spread comes from v0ref, the core
+current into Rv0, which follows the span.

@@ -196,7 +196,7 @@ Findings on the drawing plan
        a recorded tt sweep with a and b forced to zero (model_err_pct 0.158 %,
        a pass, drift gap 19.6 ppm/C, a fail) and a patched copy of the model
        that never sees the temperature (also a fail)
-     - met; 0.23 to 0.38 ppm/C at the three corners
+     - met; 0.23 to 0.38 ppm/C at the three corners (CI run of 582eae6)
    * - DR13
      - w_p017 one unit low leaves the span, and so model_err_pct, unchanged,
        and the model copies r_k from the faulty transistors.
@@ -206,8 +206,9 @@ Findings on the drawing plan
        w_p017_low patches farl/ladder.py, which the ladder's netlist and the
        layout script both read, so LVS still matches.
      - fault w_p017_low (spec:model_tap, signoff/farl.toml)
-     - met; the clean design reads 0.080 % at every corner (w_n097's whole
-       units), the fault 0.556 to 0.558 % (caught at all three corners)
+     - met in the CI run of 582eae6; the clean design reads 0.080 % at
+       every corner (w_n097's whole units), the fault 0.556 to 0.558 %
+       (caught at all three corners)
    * - DR14
      - An extraction that merged parallel units into one device with m would
        give them one mismatch draw.

@@ -83,8 +83,10 @@ def summary(row, found):
     else:
         shown, where = number(greatest[1]), [greatest[0]]
     corners = ", ".join(dict.fromkeys(text.split(",")[0] for text in where))
-    if row.get("stretch"):
-        state = "stretch, met" if held else ("stretch, missed" if low is not None or high is not None else "stretch")
+    if row.get("stretch") and low is None and high is None:
+        state = "stretch, measured"
+    elif row.get("stretch"):
+        state = "stretch, met" if held else "stretch, missed"
     else:
         state = "met" if held else "missed"
     return shown, corners, state

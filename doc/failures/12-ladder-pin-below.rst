@@ -1,9 +1,10 @@
 Layout script fails when a tap moves
 ====================================
 
-**Seen.** The first ``signoff run signoff/farl.toml --only spec,faults`` with the
-w_p017_low fault (commit fad69b9's parent tree) voided the fault: its build step
-``make ladder layout`` stopped in ``passives()`` with ``KeyError: 'w_p017'``.
+**Seen.** The first ``signoff run signoff/farl.toml --only spec,faults`` with
+the w_p017_low fault, on the working tree that became commit fad69b9, voided
+the fault. Its build step ``make ladder layout`` stopped in ``passives()`` with
+``KeyError: 'w_p017'``.
 
 **Cause.** The ladder's tap pins are brought out on the array's nearer edge. With
 w_p017 one unit further along the unit order, its pin fell into the lower half

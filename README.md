@@ -98,7 +98,7 @@ and the transistors).
 
 ## Results
 
-Main figures from `.ci/run` on a clean clone of commit COMMIT_CI on 2026-12-22,
+Main figures from `.ci/run` on a clean clone of commit 582eae6 on 2026-12-22,
 with shared/ beside it. The datasheet (doc/datasheet.rst) lists every row of
 both configurations with its corner, source and run, the area, the model and
 the plots. "Extracted core" means the drawn farl_core, C-only extraction, with
@@ -134,7 +134,7 @@ copies the fitted model cards into model/ for committing, and `make plots`
 redraws the datasheet's plots from a run folder (`RUN=build/signoff/farl`).
 
 The whole of `.ci/run` (packages, pytest, the layout and `signoff run` on both
-configurations) took 7 min 23 s on 8 cores in the run above.
+configurations, with the model fit) took 8 min 46 s on 8 cores in the run above, and pytest passed 121 tests.
 
 The project needs the sign-off command `signoff` (`signoff help`), ngspice 45,
 OpenVAF, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. Only a
