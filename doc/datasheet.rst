@@ -91,10 +91,10 @@ Operating conditions
        ff_hot (fast, 85 C, 1.98 V, low resistors)
 
 At typical the settled taps are 0.9565, 0.9515, 0.9241, 0.9017, 0.7798 and
-0.4985 V (function bench at tt, in the same run). The supply current is 66.1 uA at tt, 59.1 uA
-at ss_cold and 74.8 uA at ff_hot, including the V0 buffer. The span is
-403.2 mV there, 0.8 % above 400 mV, because whole units can't centre it without
-moving the drift.
+0.4985 V (function bench at tt, in the run named under Results). The supply
+current, the V0 buffer included, is 66.1 uA at tt, 59.1 uA at ss_cold and
+74.8 uA at ff_hot. The span is 403.2 mV at tt, 0.8 % above 400 mV, because
+whole units can't centre it without moving the drift.
 
 Results
 -------
@@ -115,9 +115,10 @@ model with that extracted core. snr is an estimate from .noise.
 
 .. include:: results.rst
 
-Rows marked "project" in ``signoff/farl.toml`` were added after the plan was
-fixed (V0's level, signed tap errors, power-up under mismatch, and the model's
-temperature term and tap error). They gate like the specification's rows.
+The rows v0, v0_mismatch, function_mismatch, tap_err_p043, tap_err_p039,
+tap_err_p017, tap_err_n097, model_drift and model_tap are the project's own,
+added for cases found after the plan was fixed. They gate like the
+specification's rows.
 
 Both planted circuit faults are caught in the same run. One Q2 left open takes
 the drift to 105.6 to 108.9 ppm/C (spec:drift), and w_p017 one ladder unit low
@@ -131,7 +132,7 @@ Layout
 
 The drawn core (bandgap core, error amplifier, mirrors and ladder) is
 333.7 x 662.8 um, and signoff reports farl_core.area_um2 = 221,414 um2. The
-start-up and the V0 buffer are not drawn yet, so they are not in that figure.
+start-up and the V0 buffer stay schematic, so they are not in that figure.
 The layout and its matching are described in the layout document.
 
 Curves
