@@ -150,6 +150,13 @@ def running_state(values):
                                f"outside {low:g} to {high:g}")
 
 
+def running_sweep(span, where):
+    """Every point of a sweep must stay in the running state, span in volts."""
+    low, high = RUNNING["span_mv"]
+    if np.any(np.asarray(span) * 1e3 < low) or np.any(np.asarray(span) * 1e3 > high):
+        raise MeasureError(f"the span leaves {low:g} to {high:g} mV {where}")
+
+
 def worst(values):
     items = list(values.items()) if isinstance(values, dict) else list(enumerate(values))
     if not items:
@@ -466,9 +473,7 @@ def _drift(folder):
     if temp[0] > TEMP_RANGE[0] + 1e-6 or temp[-1] < TEMP_RANGE[1] - 1e-6:
         raise MeasureError(f"the sweep ({temp[0]:g} to {temp[-1]:g} C) does not reach "
                            f"{TEMP_RANGE[0]:g} and {TEMP_RANGE[1]:g} C")
-    low, high = RUNNING["span_mv"]
-    if np.any(span * 1e3 < low) or np.any(span * 1e3 > high):
-        raise MeasureError(f"the span leaves {low:g} to {high:g} mV somewhere in the sweep")
+    running_sweep(span, "somewhere in the sweep")
     return {"drift_ppm": box_drift_ppm(temp, span)}
 
 

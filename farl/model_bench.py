@@ -11,8 +11,8 @@ import numpy as np
 
 from farl import record
 from farl.ladder import TAPS
-from farl.measure import (MeasureError, RUNNING, box_drift_ppm, column, read_log, read_table,
-                          running_state, scale, tap_errors, worst)
+from farl.measure import (MeasureError, box_drift_ppm, column, read_log, read_table, running_state,
+                          running_sweep, scale, tap_errors, worst)
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "farl_model.va"
@@ -56,15 +56,15 @@ def _print_op(prefix):
     return lines
 
 
-def _sweeps(vdd, prefix, source="vsrc"):
+def _sweeps(vdd, prefix):
     lines = []
     for point in supply_points(vdd):
-        lines += [f"alter {source} dc={point}",
+        lines += [f"alter vsrc dc={point}",
                   f"dc temp {SWEEP[0]} {SWEEP[1]} {SWEEP[2]}",
                   "let span = v(w_0) - v(w_n318)",
-                  f"let idd = -i({source})",
+                  "let idd = -i(vsrc)",
                   f"wrdata {prefix}_{point * 1000:.0f}.dat span idd " + " ".join(f"v({tap})" for tap in TAPS)]
-    lines.append(f"alter {source} dc={vdd}")
+    lines.append(f"alter vsrc dc={vdd}")
     return lines
 
 
@@ -150,6 +150,11 @@ def read_sweep(path):
     return expected, data
 
 
+def fit_points(sweep_temp):
+    """Indices of the fit temperatures in the sweep."""
+    return [int(np.argmin(np.abs(sweep_temp - t))) for t in FIT_TEMPS]
+
+
 def fit_quadratic(temp, value, dv, slope):
     """value(T) = x0 (1 + xa dT + xb dT^2)(1 + slope dv) through three points."""
     dt = np.asarray(temp) - TNOM
@@ -160,7 +165,7 @@ def fit_quadratic(temp, value, dv, slope):
     return x0, xa / x0, xb / x0
 
 
-def fit_parameters(values, sweep_temp, sweep, vdd):
+def fit_parameters(values, sweep_temp, sweep):
     """Model parameters from the 27 C operating points, the steps and the corner's sweep."""
     nominal = {tap: values["v_" + tap] for tap in TAPS}
     span = nominal["w_0"] - nominal["w_n318"]
@@ -172,7 +177,7 @@ def fit_parameters(values, sweep_temp, sweep, vdd):
     p = ((up["w_0"] - up["w_n318"]) - (down["w_0"] - down["w_n318"])) / dvdd / span
     v0p = (up["w_0"] - down["w_0"]) / dvdd / nominal["w_0"]
 
-    index = [int(np.argmin(np.abs(sweep_temp - t))) for t in FIT_TEMPS]
+    index = fit_points(sweep_temp)
     dv = sweep["vdd_node"][index] - VNOM
     s0, a, b = fit_quadratic(FIT_TEMPS, sweep["span"][index], dv, p)
     v00, v0a, v0b = fit_quadratic(FIT_TEMPS, sweep["w_0"][index], dv, v0p)
@@ -217,8 +222,7 @@ def compare(sweep_temp, transistor, model):
     """Worst span error away from the fit points, and the gap between box drifts, over every
     supply point."""
     check = np.ones(len(sweep_temp), dtype=bool)
-    for t in FIT_TEMPS:
-        check[int(np.argmin(np.abs(sweep_temp - t)))] = False
+    check[fit_points(sweep_temp)] = False
     errors, gaps = [], []
     for point in transistor:
         if point not in model:
@@ -253,9 +257,7 @@ def simulate_transistors(folder, header, netlist, vdd):
     transistor = {}
     for point in supply_points(vdd):
         sweep_temp, data = read_sweep(folder / f"transistor_{point * 1000:.0f}.dat")
-        low, high = RUNNING["span_mv"]
-        if np.any(data["span"] * 1e3 < low) or np.any(data["span"] * 1e3 > high):
-            raise BenchError(f"the span leaves {low:g} to {high:g} mV in the sweep at {point} V")
+        running_sweep(data["span"], f"in the sweep at {point} V")
         data["vdd_node"] = point - data["idd"] * SOURCE_OHMS
         transistor[point] = data
     return values, sweep_temp, transistor
@@ -284,7 +286,7 @@ def run(folder, header, netlist, corner, vdd, temp):
     osdi = compile_model(folder)
     values, sweep_temp, transistor = simulate_transistors(folder, header, netlist, vdd)
 
-    params = fit_parameters(values, sweep_temp, transistor[round(vdd, 4)], vdd)
+    params = fit_parameters(values, sweep_temp, transistor[round(vdd, 4)])
     card = folder / f"farl_model_{corner}.inc"
     card.write_text(parameter_card(corner, params))
     return judge(folder, osdi, card, corner, vdd, temp, sweep_temp, transistor)
