@@ -25,7 +25,7 @@ echo "va_v = $&va_v"
 echo "idd_ua = $&idd_ua"
 echo "span_op_mv = $&span_op_mv"
 
-ac dec 10 1 100meg
+ac dec 40 1 100meg
 let span = v(w_0) - v(w_n318)
 wrdata psrr.dat span
 .endc

@@ -39,7 +39,15 @@ VA_TOLERANCE = 5e-3
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE_TAIL = re.compile(rf"(?:[ \t]+\w+=[ \t]*{NUMBER})*[ \t\r]*")
 
-SCALES = {"drift": "temp-sweep", "startup": "time", "stab": "frequency", "psrr": "frequency", "noise": "frequency"}
+SCALES = {"drift": "temp-sweep", "startup": "time", "stab": "frequency", "psrr": "frequency", "noise": "frequency",
+          "step": "time", "kick": "time"}
+
+# supply rejection at high frequency
+HF_BAND = (1e5, 1e7)
+
+# steps and kicks: each phase runs from an edge to the next, settled over its last stretch
+SETTLE_FRACTION = 1e-3
+PHASE_WINDOW = {"step": 2e-6, "kick": 0.5e-6}
 
 
 # run.log
@@ -382,6 +390,22 @@ def psrr_db(freq, h, at=None):
     return -np.interp(np.log10(at), np.log10(freq), 20 * np.log10(magnitude))
 
 
+def worst_psrr_db(freq, h, band=HF_BAND):
+    """(least rejection in dB, its frequency in Hz) over the band, its ends interpolated."""
+    freq, (h,) = _sweep(freq, h)
+    low, high = band
+    if not freq[0] <= low or not freq[-1] >= high * (1 - 1e-6):
+        raise MeasureError(f"the sweep ({freq[0]:g} to {freq[-1]:g} Hz) does not cover {low:g} to {high:g} Hz")
+    magnitude = np.abs(h)
+    if not np.all(magnitude > 0):
+        raise MeasureError("the supply response is zero at some frequency")
+    inside = (freq > low) & (freq < high)
+    points = np.concatenate(([low], freq[inside], [min(high, freq[-1])]))
+    gain = np.interp(np.log10(points), np.log10(freq), 20 * np.log10(magnitude))
+    where = int(np.argmax(gain))
+    return -gain[where], points[where]
+
+
 def integrated_noise_v(freq, density, f1=10.0, f2=1e6):
     freq, (density,) = _sweep(freq, density)
     density = density.astype(float)
@@ -417,6 +441,98 @@ def snr_db(span_v, rms_v):
     if not span_v > 0 or not rms_v > 0:
         raise MeasureError(f"span {span_v:g} V and noise {rms_v:g} V rms must both be positive")
     return 20 * np.log10(span_v / rms_v)
+
+
+# supply steps and kicks
+
+def phase_settling(t, taps, edges, phase, window):
+    """Each edge starts a phase of the given length. In each, every tap's final value is its mean
+    over the phase's last window, and the band is SETTLE_FRACTION of the final span there.
+    Returns, per phase, the largest span excursion from its final value, each tap's settling time
+    (its last exit from the band, from the edge) and each tap's peak excursion, all in volts and
+    seconds."""
+    missing = [tap for tap in TAPS if tap not in taps]
+    if missing:
+        raise MeasureError(f"no trace for {', '.join(missing)}")
+    t, traces = _increasing_time(t, *(taps[tap] for tap in TAPS))
+    traces = dict(zip(TAPS, traces))
+    if not edges:
+        raise MeasureError("no edge to measure from")
+    if not 0 < window < phase:
+        raise MeasureError(f"the final window {window:g} s does not fit a {phase:g} s phase")
+
+    results = []
+    for edge in edges:
+        end = edge + phase
+        if edge < t[0] or end > t[-1] * (1 + 1e-9):
+            raise MeasureError(f"the phase from {edge * 1e6:g} us to {end * 1e6:g} us is outside the run")
+        inside = (t >= edge) & (t <= end)
+        times = t[inside]
+        if len(times) < 10:
+            raise MeasureError(f"the phase from {edge * 1e6:g} us has {len(times)} points")
+
+        final = {}
+        for tap, trace in traces.items():
+            value, ripple = settled(times, trace[inside], window)
+            final[tap] = (value, ripple)
+        span_final = final["w_0"][0] - final["w_n318"][0]
+        if not span_final > 0:
+            raise MeasureError(f"the span after the edge at {edge * 1e6:g} us is not positive")
+        band = SETTLE_FRACTION * span_final
+
+        settle = {}
+        peak = {}
+        for tap, trace in traces.items():
+            value, ripple = final[tap]
+            if ripple > band:
+                raise MeasureError(f"{tap} moves {ripple * 1e3:.3g} mV over the last {window * 1e6:g} us of "
+                                   f"the phase from {edge * 1e6:g} us, so it does not settle in the phase")
+            error = trace[inside] - value
+            peak[tap] = error[np.argmax(np.abs(error))]
+            outside = np.nonzero(np.abs(error) > band)[0]
+            if not outside.size:
+                settle[tap] = 0.0
+                continue
+            last = outside[-1]
+            if last + 1 >= len(times):
+                raise MeasureError(f"{tap} is outside its band at the end of the phase from {edge * 1e6:g} us")
+            # interpolate to the band's edge on the way back in
+            level = band if error[last] > 0 else -band
+            fraction = (error[last] - level) / (error[last] - error[last + 1])
+            settle[tap] = times[last] + fraction * (times[last + 1] - times[last]) - edge
+
+        span = traces["w_0"][inside] - traces["w_n318"][inside]
+        results.append({"edge": edge, "span_excursion": float(np.max(np.abs(span - span_final))),
+                        "settle": settle, "peak": peak, "span": span_final})
+    return results
+
+
+def _phases(folder, kind):
+    _running_from_log(folder)
+    values = read_log(folder / "run.log", ["edge_1_us", "edge_2_us", "phase_us"])
+    table, time = _table(folder, kind)
+    taps = {tap: column(table, tap) for tap in TAPS}
+    edges = [values["edge_1_us"] * 1e-6, values["edge_2_us"] * 1e-6]
+    return phase_settling(time, taps, edges, values["phase_us"] * 1e-6, PHASE_WINDOW[kind])
+
+
+def _step(folder):
+    phases = _phases(folder, "step")
+    figures = {"step_span_mv": max(p["span_excursion"] for p in phases) * 1e3,
+               "step_settle_us": max(worst(p["settle"])[1] for p in phases) * 1e6}
+    for name, p in zip(("up", "down"), phases):
+        figures[f"step_{name}_span_mv"] = p["span_excursion"] * 1e3
+        figures[f"step_{name}_settle_us"] = worst(p["settle"])[1] * 1e6
+    return figures
+
+
+def _kick(folder):
+    phases = _phases(folder, "kick")
+    figures = {"kick_settle_ns": max(worst(p["settle"])[1] for p in phases) * 1e9}
+    for tap in TAPS:
+        figures[f"kick_peak_{tap[2:]}_mv"] = worst([p["peak"][tap] for p in phases])[1] * 1e3
+        figures[f"kick_settle_{tap[2:]}_ns"] = max(p["settle"][tap] for p in phases) * 1e9
+    return figures
 
 
 # command line
@@ -497,7 +613,9 @@ def _psrr(folder):
     _running_from_log(folder)
     table, freq = _table(folder, "psrr")
     response = complex_column(table, "span")
-    return {"psrr_dc_db": psrr_db(freq, response), "psrr_100k_db": psrr_db(freq, response, at=1e5)}
+    hf, at = worst_psrr_db(freq, response)
+    return {"psrr_dc_db": psrr_db(freq, response), "psrr_100k_db": psrr_db(freq, response, at=1e5),
+            "psrr_hf_db": hf, "psrr_hf_khz": at * 1e-3}
 
 
 def _noise(folder):
@@ -513,7 +631,8 @@ def _noise(folder):
     return {"snr_db": snr_db(values["span_op_mv"] * 1e-3, rms), "noise_uv": rms * 1e6}
 
 
-KINDS = {"taps": _taps, "drift": _drift, "startup": _startup, "stab": _stab, "psrr": _psrr, "noise": _noise}
+KINDS = {"taps": _taps, "drift": _drift, "startup": _startup, "stab": _stab, "psrr": _psrr, "noise": _noise,
+         "step": _step, "kick": _kick}
 
 # Notes go to stderr and hold no '=', because signoff reads every "name = number" line of a post
 # script's output as a figure.
