@@ -14,8 +14,8 @@ all: deps function
 deps:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
-# whole circuit at typical: six taps, span and tap errors
-function:
+# whole circuit at typical: six taps, span and tap errors, on the drawn core
+function: layout
 	signoff sim signoff/farl.toml function --corner tt
 
 check: test signoff
@@ -55,5 +55,5 @@ ladder:
 	$(PYTHON) -m farl.ladder > design/farl_ladder.sp
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
-crossings:
+crossings: layout
 	signoff sim crossings/crossings.toml dc startup stab_core stab_buf buffer_block forced -j 2 --out build/crossings

@@ -447,7 +447,8 @@ def snr_db(span_v, rms_v):
 
 def phase_settling(t, taps, edges, phase, window):
     """Each edge starts a phase of the given length. In each, every tap's final value is its mean
-    over the phase's last window, and the band is SETTLE_FRACTION of the final span there.
+    over the phase's last window, which must be flat within a quarter of the band, and the band is
+    SETTLE_FRACTION of the final span there.
     Returns, per phase, the largest span excursion from its final value, each tap's settling time
     (its last exit from the band, from the edge) and each tap's peak excursion, all in volts and
     seconds."""
@@ -466,7 +467,8 @@ def phase_settling(t, taps, edges, phase, window):
         end = edge + phase
         if edge < t[0] or end > t[-1] * (1 + 1e-9):
             raise MeasureError(f"the phase from {edge * 1e6:g} us to {end * 1e6:g} us is outside the run")
-        inside = (t >= edge) & (t <= end)
+        # the next edge starts the next phase
+        inside = (t >= edge) & ((t < end) | (t >= t[-1]))
         times = t[inside]
         if len(times) < 10:
             raise MeasureError(f"the phase from {edge * 1e6:g} us has {len(times)} points")
@@ -484,7 +486,7 @@ def phase_settling(t, taps, edges, phase, window):
         peak = {}
         for tap, trace in traces.items():
             value, ripple = final[tap]
-            if ripple > band:
+            if ripple > band / 4:
                 raise MeasureError(f"{tap} moves {ripple * 1e3:.3g} mV over the last {window * 1e6:g} us of "
                                    f"the phase from {edge * 1e6:g} us, so it does not settle in the phase")
             error = trace[inside] - value
@@ -586,6 +588,9 @@ def _drift(folder):
     _running_from_log(folder)
     table, temp = _table(folder, "drift")
     span = column(table, "span")
+    if len(temp) > 1 and temp[-1] < temp[0]:
+        raise MeasureError(f"the sweep runs down from {temp[0]:g} to {temp[-1]:g} C; "
+                           f"sweep the temperature upwards")
     if temp[0] > TEMP_RANGE[0] + 1e-6 or temp[-1] < TEMP_RANGE[1] - 1e-6:
         raise MeasureError(f"the sweep ({temp[0]:g} to {temp[-1]:g} C) does not reach "
                            f"{TEMP_RANGE[0]:g} and {TEMP_RANGE[1]:g} C")

@@ -451,7 +451,9 @@ def test_cli_psrr_and_noise(tmp_path):
 
     done = run_cli("psrr", tmp_path)
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout) == pytest.approx({"psrr_dc_db": 46.0206, "psrr_100k_db": 66.0638}, abs=1e-2)
+    # the least rejection from 100 kHz to 10 MHz is at 100 kHz, where the pole has just begun
+    assert figures(done.stdout) == pytest.approx({"psrr_dc_db": 46.0206, "psrr_100k_db": 66.0638,
+                                                  "psrr_hf_db": 66.0638, "psrr_hf_khz": 100.0}, abs=1e-2)
 
     done = run_cli("noise", tmp_path)
     assert done.returncode == 0, done.stderr
