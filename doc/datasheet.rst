@@ -248,7 +248,8 @@ the rest.
 Record
 ------
 
-``farl/record.py`` shows what the realised kernel does to an image. It builds a
+The record (``python3 -m farl.record TAPFILE`` from the repository's root)
+shows what the realised kernel does to an image. It builds a
 128 x 128 step edge tilted 5 degrees from vertical, so that the rows sample
 every sub-pixel phase, and convolves it with the ideal kernel and with the
 kernel that the model's taps give at each corner (weight = (v_tap - v_w_0) x
@@ -259,6 +260,22 @@ kernels move the crossings by 0.0091 to 0.0099 px. Each of the four taps
 whose error is not zero (0.03 to 0.08 % of span, from whole units and the
 source-to-sink ratio) adds 0.002 to 0.003 px at ff_hot. One unit off on w_p017
 would shift them by 0.026 px.
+
+The tap file holds one line per tap, ``NAME = VOLTS``, for all six taps in any
+order (lines starting with ``*`` or ``#`` are comments). An example with the
+nominal taps:
+
+.. code-block:: text
+
+    w_p043 = 0.954134649
+    w_p039 = 0.949251359
+    w_p017 = 0.921978574
+    w_0 = 0.900000000
+    w_n097 = 0.778694355
+    w_n318 = 0.500000000
+
+The record prints ``zc_shift_px = ...`` and exits 1, with the reason on stderr,
+when a tap is missing, repeated, unknown or not a finite number.
 
 Sign-off
 --------

@@ -15,7 +15,8 @@ from PIL import Image
 from scipy.signal import convolve2d
 
 from farl import record
-from farl.measure import MeasureError, column, complex_column, read_log, read_table, scale
+from farl.ladder import TAPS
+from farl.measure import HF_BAND, SETTLE_FRACTION, MeasureError, column, complex_column, read_log, read_table, scale
 
 ROOT = Path(__file__).resolve().parent.parent
 DOC = ROOT / "doc"
@@ -27,6 +28,8 @@ COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 ERROR_TAPS = ["w_p043", "w_p039", "w_p017", "w_n097"]
 TAP_LIMIT_PCT = 0.5
 RAMPS_US = [10, 100]
+TAP_COLOURS = dict(zip(TAPS, ("tab:purple", "tab:pink", "tab:orange", "black", "tab:green", "tab:blue")))
+PSRR_HF_MIN_DB = 20
 TEMPS = [-20, 85]
 
 SIZE = (6, 3.5)
@@ -199,6 +202,8 @@ def plot_psrr_noise(run, output):
         noise.loglog(freq, density * 1e9, color=COLOURS[corner], label=corner)
         folders.append(folder)
 
+    rejection.axvspan(*HF_BAND, color="0.9", zorder=0)
+    rejection.axhline(PSRR_HF_MIN_DB, color="0.5", linestyle=":", linewidth=1)
     rejection.set_title("Span rejection of supply")
     rejection.set_ylabel("rejection (dB)")
     noise.set_title("Span noise density (.noise)")
@@ -208,6 +213,50 @@ def plot_psrr_noise(run, output):
         axes.legend(loc="best")
     _save(figure, output, f"Small-signal runs ({view(run)}), from {run}")
     return folders
+
+
+def _edges(folder):
+    values = _figures(folder / "run.log", ["edge_1_us", "edge_2_us", "phase_us", "span_op_mv"])
+    return values["edge_1_us"] * 1e-6, values["phase_us"] * 1e-6, values["span_op_mv"] * 1e-3
+
+
+def _plot_taps(run, output, bench, title, caption, unit, scale_time, shown_fraction):
+    """Each tap against its value just before the first edge, one panel a corner, over the first
+    part of the phase."""
+    figure, panels = plt.subplots(1, len(CORNERS), figsize=SIZE, dpi=DPI, sharey=True)
+    folders = []
+
+    for axes, corner in zip(panels, CORNERS):
+        folder = run / "spec" / bench / corner
+        edge, phase, span = _edges(folder)
+        time, taps = _load(folder / f"{bench}.dat", "time", lambda table: {tap: column(table, tap) for tap in TAPS})
+        shown = (time >= edge - 0.05 * phase) & (time <= edge + shown_fraction * phase)
+        for tap in TAPS:
+            before = np.interp(edge, time, taps[tap])
+            axes.plot((time[shown] - edge) * scale_time, (taps[tap][shown] - before) * 1e3,
+                      color=TAP_COLOURS[tap], linewidth=1, label=tap)
+        band = SETTLE_FRACTION * span * 1e3
+        for level in (-band, band):
+            axes.axhline(level, color="0.5", linestyle=":", linewidth=0.8)
+        axes.set_title(f"{corner}, {SUPPLY_MV[corner] / 1000:.2f} V")
+        axes.set_xlabel(f"time from the edge ({unit})")
+        folders.append(folder)
+
+    panels[0].set_ylabel("tap minus its value before (mV)")
+    panels[-1].legend(loc="best", ncol=2)
+    figure.suptitle(title, fontsize=9)
+    _save(figure, output, f"{caption} ({view(run)}), dotted lines at 0.1 % of span, from {run}")
+    return folders
+
+
+def plot_step(run, output):
+    return _plot_taps(run, output, "step", "Taps after a 50 mV supply step up (1 ns edge)",
+                      "Supply step", "us", 1e6, 0.5)
+
+
+def plot_kick(run, output):
+    return _plot_taps(run, output, "kick", "Taps after a 50 fC kick into each (2.5 V through 20 fF, rising)",
+                      "Kick", "ns", 1e9, 0.5)
 
 
 def plot_record(run, output):
@@ -258,6 +307,8 @@ PLOTS = {
     "plot_startup.png": plot_startup,
     "plot_psrr_noise.png": plot_psrr_noise,
     "plot_record.png": plot_record,
+    "plot_step.png": plot_step,
+    "plot_kick.png": plot_kick,
 }
 
 

@@ -459,3 +459,17 @@ def test_cli_psrr_and_noise(tmp_path):
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout) == pytest.approx({"snr_db": 72.0412, "noise_uv": 99.9995}, abs=1e-3)
     assert "estimate from .noise" in done.stderr
+
+
+def test_cli_drift_descending_sweep_named(tmp_path):
+    (tmp_path / "run.log").write_text("va_v = 0.72\nidd_ua = 66\nspan_op_mv = 400\n")
+    temp = np.linspace(85.0, -20.0, 15)
+    write_table(tmp_path / "drift.dat", ["temp-sweep", "span"], [temp, np.full_like(temp, 0.4)])
+    done = run_cli("drift", tmp_path)
+    assert done.returncode == 1
+    assert "runs down from 85 to -20 C" in done.stderr
+
+    write_table(tmp_path / "drift.dat", ["temp-sweep", "span"], [temp[::-1], np.full_like(temp, 0.4)])
+    done = run_cli("drift", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout) == {"drift_ppm": 0.0}

@@ -68,7 +68,9 @@ sizes are in `design/gmid/`, swept by `farl/gmid.py`.
 ![farl_core](doc/farl_core_layout.png)
 
 `layout/farl_core.py` draws farl_core with gdstk into build/gds/farl_core.gds
-(`make layout`; the picture comes from `$PYTHON_EXE layout/picture.py`). The
+(`make layout`). The picture comes from `$PYTHON_EXE layout/picture.py`, where
+`$PYTHON_EXE` names the Python interpreter that ships with the EDA tools and has
+KLayout's `klayout` module (the packages from requirements.txt do not include it). The
 transistors sit in rows between two channels of met2 tracks, and every net has a
 met3 bus at the right. Matched groups are interleaved with a dummy at each end
 of a row: M1 and M2 in two-dimensional common centroid, the pair and its loads,
