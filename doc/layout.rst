@@ -4,10 +4,44 @@ Layout of farl_core
 ``layout/farl_core.py`` draws the whole core in one gdstk cell. The transistors
 sit in rows, each row between a channel of met2 tracks below (sources and
 taps) and one above (drains and gates), and every net has a met3 bus at the
-right of the block, where the ports are labelled. Below the rows are the
-passives: the pnp array with the core resistors above it on the left, and the
-V0 filter MIM with the ladder above it on the right, with one channel of
-tracks between the two tiers.
+right of the block. Below the rows are the passives: the pnp array with the
+core resistors above it on the left, and the V0 filter MIM with the ladder
+above it on the right, with one channel of tracks between the two tiers.
+
+Buses and ports
+---------------
+
+Only the twelve ports (vdd, vss, pg, pg_amp, va, v0ref and the six taps) run up
+to the top edge, and each is labelled there once on met3. Every other bus stops
+at its highest track.
+
+The buses, and the tracks in every channel, follow one order set by
+``shielded()`` in the script. va and vb come first, each between two vss
+tracks, then the other quiet nets (v0ref, the taps and the NMOS side), and the
+nets that follow vdd (pg, pg_amp, pcas, x1 and the PMOS mirror nodes) come last
+behind a vss shield. The extra vss buses run the whole height, and every vss
+track runs on to the last of them with a via at each. The order was chosen
+because the alphabetical one left vb beside vdd in two channels and x1 beside
+w_p043 and w_n318. The extracted coupling and the rejection at 100 kHz moved as
+follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - alphabetical
+     - shielded
+   * - vb to vdd, va to vdd (fF)
+     - 79.7, 5.2
+     - 6.0, 4.9
+   * - x1 to w_p043, x1 to w_n318 (fF)
+     - 48.7, 20.2
+     - 0.3, 0.2
+   * - psrr_100k at tt, ss_cold, ff_hot (dB)
+     - 32.7, 29.3, 36.3
+     - 39.0, 34.5, 43.8
+
+The shields cost 4.5 um of width and 12 um of height (338.2 x 674.8 um).
 
 Matching
 --------

@@ -742,6 +742,55 @@ def well_tap(cell, x, height, pmos):
     return x + 0.205
 
 
+# net order of the buses and of every channel
+
+PORTS = ["vdd", "vss", "pg", "pg_amp", "va", "v0ref", *TAPS]
+INPUTS = ("va", "vb")
+QUIET_PORTS = ["v0ref", *TAPS]
+FOLLOWS_VDD = {"vdd", "pg", "pg_amp", "pcas", "x1", "psg", "l1", "l2", "m1", "m2", "ps", "pds", "pr", "pv"}
+
+
+def follows_vdd(net):
+    """Supply and every node a fixed VSG below it, the PMOS strings' inner nodes too."""
+    return net in FOLLOWS_VDD or net.startswith(("ps_", "pd_"))
+
+
+def group(net):
+    if net in INPUTS:
+        return "input"
+    return "supply" if follows_vdd(net) else "quiet"
+
+
+def shielded(nets):
+    """The nets in bus order with vss between groups.
+
+    The amplifier's inputs come first, each between two vss, then the other quiet nets, and
+    the nets that follow vdd last, behind one more vss. Every vss between two groups is a
+    shield, so supply ripple reaches neither the inputs nor the taps, and va and vb see
+    exactly the same neighbours.
+    """
+    def rank(net):
+        if net in INPUTS:
+            return (0, INPUTS.index(net), net)
+        if net in QUIET_PORTS:
+            return (1, QUIET_PORTS.index(net), net)
+        if follows_vdd(net):
+            return (3, net not in PORTS, net)
+        return (2, 0, net)
+
+    order = []
+    for net in sorted(set(nets) - {"vss"}, key=rank):
+        previous = order[-1] if order else None
+        if previous != "vss" and (group(net) == "input" or (previous and group(previous) != group(net))):
+            order.append("vss")
+        order.append(net)
+    if order and group(order[-1]) == "input":
+        order.append("vss")
+    if "vss" in nets and "vss" not in order:
+        order.insert(0, "vss")
+    return order
+
+
 # rows of devices between two channels of met2 tracks
 
 class Layout:
@@ -761,8 +810,8 @@ class Layout:
         cell = self.cell
         pmos = devices[0].pmos
         supply = "vdd" if pmos else "vss"
-        below = sorted({d.a for d in devices} | {supply}, key=str)
-        above = sorted({d.b for d in devices} | {d.g for d in devices}, key=str)
+        below = shielded({d.a for d in devices} | {supply})
+        above = shielded({d.b for d in devices} | {d.g for d in devices})
         tall = max(d.w for d in devices)
 
         y_dev = self.top + (len(below) + 1) * TRACK_PITCH
@@ -791,47 +840,72 @@ class Layout:
             box(row_cell, NWELL, x0 - 0.18, -0.18, x + 0.18, tall + 0.505 + 0.18)
         cell.add(gdstk.Reference(row_cell, (0, y_dev)))
 
-        # stubs to their tracks
-        track_y = {net: self.top + (index + 0.5) * TRACK_PITCH for index, net in enumerate(below)}
+        # stubs to their tracks; a vss track that no stub reaches is a shield
+        track_y = self.channel(below, self.top, down)
         for net, stub in down:
             y = track_y[net]
             box(cell, M1, stub - STUB_W / 2, y - 0.175, stub + STUB_W / 2, y_dev + 0.1)
             via1(cell, stub, y)
-        for net, y in track_y.items():
-            self.add_track(net, y, min(stub for n, stub in down if n == net))
-        track_y = {net: y_above + (index + 0.5) * TRACK_PITCH for index, net in enumerate(above)}
+        track_y = self.channel(above, y_above, [(net, stub) for net, stub, _ in up])
         for net, stub, start in up:
             y = track_y[net]
             box(cell, M1, stub - STUB_W / 2, y_dev + start - 0.1, stub + STUB_W / 2, y + 0.175)
             via1(cell, stub, y)
-        for net, y in track_y.items():
-            self.add_track(net, y, min(stub for n, stub, _ in up if n == net))
 
         self.top = y_above + len(above) * TRACK_PITCH + 0.4
         self.right = max(self.right, x)
 
-    def buses(self, ports, order=None):
-        """A met3 bus for every net at the right, joined to each of its tracks; a net with a
-        wide track gets a wide bus."""
+    def channel(self, nets, bottom, stubs):
+        """Tracks for the nets in their order from bottom up; returns each net's track that its
+        stubs land on."""
+        track_y = {}
+        for index, net in enumerate(nets):
+            y = bottom + (index + 0.5) * TRACK_PITCH
+            reached = [stub for n, stub in stubs if n == net]
+            if net in track_y or not reached:
+                self.add_track(net, y, min(stub for _, stub in stubs))
+            else:
+                track_y[net] = y
+                self.add_track(net, y, min(reached))
+        return track_y
+
+    def buses(self, ports, order):
+        """A met3 bus for every net at the right, in the given order, joined to each of its
+        tracks; a net with a wide track gets a wide bus. Ports run up to the top edge and are
+        labelled there.
+
+        vss may come more than once. Each of its buses runs the whole height, and every vss
+        track runs on to the last of them with a via at each, so the shields are one net."""
         cell = self.cell
-        nets = order or sorted(self.tracks, key=str)
+        missing = set(self.tracks) - set(order)
+        if missing:
+            raise ValueError(f"no bus for {sorted(missing)}")
         top = self.top + 1.0
+        bottom = min(y - w / 2 for tracks in self.tracks.values() for y, _, w in tracks)
         x = self.right + 2.0
-        self.bus_x = {}
-        for net in nets:
+        self.bus_x, self.bus_slots = {}, []
+        for net in order:
             width = max(BUS_W, max(w for _, _, w in self.tracks[net]))
             x += width / 2
-            self.bus_x[net] = (x, width)
-            ys = [y for y, _, _ in self.tracks[net]]
-            y_high = top if net in ports else max(ys)
-            box(cell, M3, x - width / 2, min(ys) - width / 2, x + width / 2, y_high + width / 2)
-            for y, x_from, w in self.tracks[net]:
-                box(cell, M2, x_from - w / 2, y - w / 2, x + width / 2, y + w / 2)
-                via2_array(cell, x, y, w)
-            if net in ports:
-                cell.add(gdstk.Label(net, (x, top), layer=LABEL[M3][0], texttype=LABEL[M3][1]))
+            self.bus_x.setdefault(net, (x, width))
+            self.bus_slots.append((net, x, width))
             x += width / 2 + BUS_SPACE
-        self.right = x
+
+        for net, x, width in self.bus_slots:
+            ys = [y for y, _, _ in self.tracks[net]]
+            y_low = bottom if net == "vss" else min(ys) - width / 2
+            y_high = top if net in ports else max(ys) + width / 2
+            box(cell, M3, x - width / 2, y_low, x + width / 2, y_high)
+            for y, _, w in self.tracks[net]:
+                via2_array(cell, x, y, w)
+        for net in self.tracks:
+            x_end = max(x + width / 2 for n, x, width in self.bus_slots if n == net)
+            for y, x_from, w in self.tracks[net]:
+                box(cell, M2, x_from - w / 2, y - w / 2, x_end, y + w / 2)
+        for net in ports:
+            x, _ = self.bus_x[net]
+            cell.add(gdstk.Label(net, (x, top), layer=LABEL[M3][0], texttype=LABEL[M3][1]))
+        self.right = self.bus_slots[-1][1] + self.bus_slots[-1][2] / 2 + BUS_SPACE
         self.bus_top = top
 
 
@@ -951,8 +1025,14 @@ def passives(layout, emitters):
     top = base + MIM_L + 6.0
     # ladder pins in the lower half leave through the channel, the others over the ladder
     above = sorted(net for net, p in ladder_pins.items() if p[2] > (ly0 + ly1) / 2)
-    channel_nets = ["vss", "va", "v0ref", "vb"] + [net for net in TAPS if net in ladder_pins and net not in above]
-    channel = {net: top + 2.0 + index * 1.6 for index, net in enumerate(channel_nets)}
+    channel_nets = shielded(["vss", "va", "vb", "v0ref"] + [net for net in TAPS if net in ladder_pins and net not in above])
+    channel, shields = {}, []
+    for index, net in enumerate(channel_nets):
+        y = top + 2.0 + index * 1.6
+        if net in channel:
+            shields.append(y)
+        else:
+            channel[net] = y
     strap_y = top + 2.0 + len(channel_nets) * 1.6 + 1.5
     row_y = strap_y + 3.5
     grid = pnp_array(layout, emitters, x_pnp, top - 0.5 - len(emitters) * PNP_PITCH)
@@ -1002,6 +1082,8 @@ def passives(layout, emitters):
         layout.add_track(net, channel[net], x, WIDE)
     box(cell, M3, grid["vss"] - 0.25, grid["bottom"], grid["vss"] + 0.25, channel["vss"])
     via2_array(cell, grid["vss"], channel["vss"], WIDE)
+    for y in shields:
+        layout.add_track("vss", y, grid["vss"], WIDE)
     via2_array(cell, x_q1, channel["va"], WIDE)
     layout.add_track("va", channel["va"], x_q1, WIDE)
     layout.wires.append(("rv0", "v0ref", channel["v0ref"], pin["v0ref"][0], WIDE))
@@ -1168,7 +1250,7 @@ def build():
     """The whole core with its buses; the strings' end wiring then includes the tracks and
     buses that carry their current."""
     layout = draw_core()
-    layout.buses(PORTS + sorted(set(layout.tracks) - set(PORTS)))
+    layout.buses(PORTS, shielded(layout.tracks))
     strings = {string["name"]: string for string in layout.strings}
     for name, net, y, x_from, width in layout.wires:
         x_bus, bus_width = layout.bus_x[net]
@@ -1195,8 +1277,6 @@ def main(argv=None):
     print_link_report({string["name"]: string for string in layout.strings})
     return 0
 
-
-PORTS = ["vdd", "vss", "pg", "pg_amp", "va", "v0ref", *TAPS]
 
 if __name__ == "__main__":
     sys.exit(main())
