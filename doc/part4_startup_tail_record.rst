@@ -165,8 +165,8 @@ The 5 V question was settled on the schematic copy of the ss_cold, -20 C,
      - 0.40 V
      - 0.28 V
 
-With xpart 1 the rest of the run barely moves (w_p043 peak 1.25 V against
-1.23 V, idd and the taps' timing within 1 us).
+With xpart 1 the rest of the run barely moves (w_p043 peaks at 1.25 V
+against 1.23 V, 0.7 us later).
 
 Supply step
 -----------
@@ -199,8 +199,8 @@ Baselines from ``signoff sim signoff/farl.toml step psrr noise stab_core
 With pg, pcas, x1, m1, va, vb, nd, psg and the taps saved (tt), the edge
 moves vb by +41 mV and va - vb by -17 mV within 10 ns, pg ends up 0.38 mV
 above the supply's step at 6 us, and va - vb holds +0.3 mV while the taps
-and v0ref sit 1.8 mV low. pcas and x1 lag the supply by 11 mV and 2.4 mV for
-a few hundred ns and have settled by 6 us. psg and nd move by 0.2 to 0.5 mV.
+and v0ref sit 1.8 mV low. pcas and x1 lag the supply by 11 mV and 2.4 mV at
+the edge and are within 0.5 mV of it by 6 us. psg and nd move by 0.2 to 0.5 mV.
 
 Each scratch change below was added to the extracted core's netlist in a copy
 of the step deck at tt. "Settling" is the 0.1 % of span figure of the step
@@ -231,7 +231,7 @@ post (both edges), "at 2 us" the largest tap error left 2 us after the edge.
      - 5.65 / 4.24 us
      - 1.87 / 0.86 mV
    * - pair well on tail
-     - 2.29 / 2.37 us
+     - 2.29 / 2.38 us
      - 0.51 / 0.54 mV
    * - well on tail, MIM pg to vdd w=20 l=20
      - 2.29 / 2.38 us
