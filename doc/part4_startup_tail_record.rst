@@ -262,7 +262,7 @@ step edges moved to 105 and 125 us so that the run starts settled, the ss_cold
 step settles in 2.38 us (up) and 2.50 us (down), with 0.56 and 0.62 mV left at
 2 us.
 
-For the main developer, the change in ``design/farl_erramp.sp`` is the body
+The change tried in ``design/farl_erramp.sp`` is the body
 terminal of the twenty pair devices, for example::
 
     * well on tail: a vdd well couples the supply into va and vb and leaves a 5 us tail after a step
@@ -274,3 +274,57 @@ and likewise for XMP1_2 to XMP1_10 and XMP2_2 to XMP2_10. In
 tail, kept the well spacing away from the neighbouring rows' wells. Its end
 dummies must also go to tail, because p+ diffusion at vdd in a well at about
 1.2 V would forward-bias. The pair row is the only row to change.
+
+The well change drawn
+---------------------
+
+The well change was then drawn on top of the new bus order (the pair's row in
+its own well on tail, its taps and end dummies on tail, a ``well`` argument to
+the script's row). It passed ``signoff run signoff/farl_core.toml --only
+drc,lvs`` first time. These runs are on the merged tree after the bus order
+change, with the old buffer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt (tt, step bench)
+     - settling, up / down
+     - v0ref 2 us after the rise
+   * - bus order alone, pair well on vdd (``signoff sim ... step --corner tt``)
+     - 3.48 / 0.92 us
+     - -0.68 mV
+   * - 1: pair well on tail, schematic core (``--schematic``)
+     - 0.88 / 0.86 us
+     - +0.17 mV
+   * - 1: pair well on tail, extracted core
+     - 5.11 / 5.03 us
+     - +1.37 mV
+   * - 2: and vdd leading the supply-following buses and tracks
+     - 4.11 / 4.01 us
+     - not taken
+   * - 3: and 200, 400 or 800 fF from vdd into vb (scratch netlist)
+     - 2.91, 1.52, 3.80 us (up)
+     - not taken
+
+On the extracted core the tail changes sign once the well moves. Removing the
+extracted capacitors in groups from a scratch copy of the netlist found the
+cause in one of them: pg's 301 fF to vss (1.02 us without it, 0.88 us without
+any extracted capacitor). pg carries about 50 pF of gate capacitance to vdd,
+so when vdd steps by 50 mV, pg lags by 50 mV x 0.3 / 50 = 0.3 mV, every
+pg-driven mirror gains about 0.2 % of current, and the core loop (UGF 66 kHz,
+2.4 us) takes that back slowly. With the well on vdd the two errors have
+opposite signs, which is why the bus order change alone already shortened the
+up step to 3.5 us. Most of pg's capacitance to vss is its met2 tracks and
+poly heads over the substrate, 197 fF of it still there with vdd beside every
+pg track, so it cannot be shielded away. Cancelling it by charge into vb works
+at one corner and one value only, and the well change still leaves ngspice
+without a DC operating point at ss_cold (a 1 TOhm bleed from tail to vdd in a
+scratch deck makes it converge, so the tail node is what the solver loses).
+
+A faster core loop was tried on the schematic at tt, with the amplifier's
+tail, fold sinks and load doubled (idd about +6 uA): the error decayed faster,
+but the pair's well coupling scales with its gm, so it started twice as large
+and the up step settled in 4.30 us against 5.34 us.
+
+None of these was kept. The drawn core keeps the pair's well on vdd, and
+step_settle stays open with its best figure.

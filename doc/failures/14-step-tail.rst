@@ -16,12 +16,14 @@ by driving pg 0.38 mV above the supply's step, the pg-driven mirrors lose
 pg back. va and vb show it (va - vb holds +0.3 mV and decays with the tail),
 and v0ref shows it because Pv0 hangs from pg like the ladder's mirrors.
 
-**Fix.** Tie the pair's well to its own source node (the amplifier's tail)
-instead of vdd. On a scratch copy of the extracted core this brings
-step_settle_us to 2.29 (up) and 2.38 (down) at tt, with 0.51 mV left at 2 us,
-and raises psrr_100k from 32.7 to 46.3 dB. It falls short of 0.1 % of span in
-2 us by about 0.3 us. It also needs a layout change (the pair's row in its own
-well, its taps and dummies on tail) and it stops ngspice's DC operating point
-from converging at ss_cold, which signoff voids, so it is not applied yet.
-MIM caps from pg, pcas, psg or x1 to vdd, and between va and vb, did not help
-(settling 5.60 to 5.69 us alone, 2.29 to 2.47 us with the well change).
+**Fix.** Not yet found. Tying the pair's well to its own tail removes the
+coupling, and on the schematic core the step then settles in 0.88 us at tt.
+Drawn and extracted, it does not: pg has about 300 fF of wiring capacitance to
+vss against 50 pF of gate capacitance to vdd, so a supply step leaves pg
+0.3 mV behind and the mirrors 0.2 % high, and the core loop takes that back
+just as slowly (5.1 us, the other sign). The well change also leaves ngspice
+without a DC operating point at ss_cold. With the well on vdd the two errors
+partly cancel, and after the bus order change (only ports labelled, vss
+shields) the up step settles in 3.5 us and the down step in 0.9 us at tt. The
+attempts are in the start-up and step tail record, and step_settle stays
+open in ``signoff/pending``.
