@@ -326,5 +326,13 @@ tail, fold sinks and load doubled (idd about +6 uA): the error decayed faster,
 but the pair's well coupling scales with its gm, so it started twice as large
 and the up step settled in 4.30 us against 5.34 us.
 
+Two kit devices were tried for the solver's sake. An off core unit with its
+drain on tail (the tail row's end dummy) let the psrr and step decks converge
+at ss_cold, but not stab_core. An always-on pfet_01v8 w=0.42 l=20 from vdd
+into tail let stab_core converge in a scratch deck, and with it the vb
+compensation moved (300 fF gave 3.20 us at tt and 4.44 us at ff_hot, 450 fF
+4.21 and 4.91 us) while the step deck at ss_cold lost its operating point
+again.
+
 None of these was kept. The drawn core keeps the pair's well on vdd, and
 step_settle stays open with its best figure.
