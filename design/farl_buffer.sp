@@ -1,4 +1,4 @@
-* farl_buffer: V0 buffer, two-stage Miller amplifier wired as a follower one level up
+* farl_buffer: V0 buffer, two-stage amplifier with cascode compensation, wired as a follower one level up
 .subckt farl_buffer vdd vss inp out fb pg
 
 * bias, three core units from pg (0.68 uA each, the core's pfet_01v8_lvt w=8 l=20), 2 uA
@@ -10,27 +10,64 @@ XMB3 nbias pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16
 XMD1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMD2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* tail, 2 units, with 0.26 V across it at ss -20 C against a vdsat of 0.08 V
+* cascode bias, one more core unit into a diode that stands on the tail
+* At 0.68 uA/um the w=1 l=20 diode has a VGS near 0.86 V (table nfet_01v8 tt L=20 VDS=0.6) against
+* the cascodes' 0.56 V, so M1 and M2 keep 0.25 to 0.33 V over the corners and follow the input level.
+XMB4 vcas pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDC vcas vcas tail vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* The diode is a 280 kOhm node that follows the tail, and so w_0, at high frequency. Through the
+* cascode and Cc that ripple lands on first (span rejection 21 dB at 10 MHz without this cap, 36 dB
+* with it, tt). About 1 pF puts the node's pole near 600 kHz.
+XCV vcas vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* tail, 3 units, 2.4 uA of it for the pair once the cascode bias diode has taken its 0.68 uA
+* 0.25 V across it at ss -20 C against a vdsat of 0.08 V
 XMT1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT3 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* input pair, gm/ID 22.2 at 0.05 uA/um, table nfet_01v8 tt L=4 VDS=0.6
-* gm1 of 22 uS over Cc sets the GBW near 2 MHz, and weak inversion keeps VGS low for the tail
-XM1 first inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM2 mirror fb tail vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* input pair, gm/ID 22.0 at 0.06 uA/um, table nfet_01v8 tt L=4 VDS=0.2
+* gm1 of 26 uS over Cc sets the GBW near 2.3 MHz, and weak inversion keeps VGS low for the tail
+XM1 xa inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2 xb fb tail vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* mirror load, gm/ID 6.8 at 0.25 uA/um, table pfet_01v8_lvt tt L=8 VDS=0.6
-* The load's threshold mismatch reaches the input times its gm over the pair's, so it runs long
-* and strongly inverted. At w=2 l=1 it gave the buffer 5.6 mV of offset sigma, now about 1 mV.
-XM3 first mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM4 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascode current, its own bias, a fifth core unit into a long diode, mirrored 3 times on each side
+* Cc returns to xa through 1/gm of the cascode, which puts a zero at gmc/Cc, where the loop gain
+* flattens at about gm1/gmc. At the pair's own current that is near 0 dB. These 2 uA lift gmc to
+* 2.8 times gm1, so the flat part sits near -10 dB.
+* Their mismatch reaches the input as gm/gm1, so they run strongly inverted, gm/ID 5.7 at 0.68 uA/um,
+* table nfet_01v8 tt L=20 VDS=0.6. Two units off nbias (gm/ID 17.6) per side gave the buffer 3.1 mV
+* of offset sigma against 2.0 mV (20 samples, ss -20 C).
+XMB5 ebias pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMDE ebias ebias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XME1A xa ebias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XME1B xa ebias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XME1C xa ebias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XME2A xb ebias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XME2B xb ebias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XME2C xb ebias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* second stage, 3 units for 16 uA, gm/ID 6.6 at 2.7 uA/um and gm2 near 105 uS, table pfet_01v8_lvt tt L=1 VDS=0.6
-* At that density an l=1 unit has the load's VSG within 10 mV at every corner, so first sits where
-* mirror does and the systematic offset stays near zero. The short L keeps the Miller node light.
+* cascodes, 3.2 uA at 0.16 uA/um, gm/ID 22.2 and gmc near 72 uS, table nfet_01v8 tt L=1 VDS=0.2
+XMC1 first vcas xa vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMC2 mirror vcas xb vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* mirror load, 3.2 uA at 0.4 uA/um, gm/ID 7.4, table pfet_01v8_lvt tt L=4 VDS=0.6
+* It carries the cascode current too, so its mismatch counts 2.7 times more than the old load's.
+* w=4 l=2 gave 4.0 mV of offset sigma and w=8 l=4 2.0 mV, for a mirror pole near 9 MHz and 5 degrees
+* less margin. Longer would leave MC2 too little headroom at ss -20 C.
+XM3 first mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* second stage, 6 units for 16 uA, gm/ID 8.5 at 1.35 uA/um and gm2 near 135 uS, table pfet_01v8_lvt tt L=1 VDS=0.6
+* Six units rather than three bring VSG at ss -20 C from 0.91 to 0.83 V, so first sits at 0.82 V
+* and MC1 keeps 0.3 V.
 XM6A out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM6B out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM6C out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6D out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6E out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6F out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * output sink, 16 NMOS units, also the limit on the current the buffer can sink
 XM7A out nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -50,48 +87,24 @@ XM7N out nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 XM7O out nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM7P out nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Miller compensation, Cc 1.58 pF
-* Rz is 32 units (39.6 kOhm), about four times 1/gm2, which puts the zero in the left half plane
-* near 3 MHz, just above the 1.7 MHz crossover. It lifts the margin from 55 to 68 degrees at ff_hot.
-XRZ1 first zero1 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ2 zero1 zero2 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ3 zero2 zero3 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ4 zero3 zero4 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ5 zero4 zero5 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ6 zero5 zero6 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ7 zero6 zero7 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ8 zero7 zero8 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ9 zero8 zero9 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ10 zero9 zero10 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ11 zero10 zero11 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ12 zero11 zero12 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ13 zero12 zero13 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ14 zero13 zero14 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ15 zero14 zero15 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ16 zero15 zero16 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ17 zero16 zero17 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ18 zero17 zero18 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ19 zero18 zero19 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ20 zero19 zero20 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ21 zero20 zero21 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ22 zero21 zero22 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ23 zero22 zero23 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ24 zero23 zero24 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ25 zero24 zero25 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ26 zero25 zero26 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ27 zero26 zero27 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ28 zero27 zero28 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ29 zero28 zero29 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ30 zero29 zero30 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ31 zero30 zero31 vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XRZ32 zero31 comp vss sky130_fd_pr__res_high_po w=1.41 l=4.15
-XCC comp out sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* cascode compensation, Cc 1.58 pF from out to the cascode source
+* Returning Cc to xa rather than to first leaves first free to follow vdd, so M6's VSG stays clean
+* above the crossover. The Miller version tied first to w_0 there and rejected only 3.5 dB at 2.5 MHz.
+XCC xa out sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+
+* first to vdd, 0.5 pF
+* It damps the inner loop (Cc, cascode, first, M6), which rang near 40 MHz and left 5 dB of gain
+* margin, now about 12 dB. It also holds first to vdd against the 15 fF it has to ground.
+XCF first vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * estimated wire loads, drop once drawn
 CW1 nbias vss 5f
 CW2 tail vss 5f
 CW3 first vss 5f
 CW4 mirror vss 5f
-CW5 comp vss 5f
+CW5 xa vss 5f
 CW6 out vss 10f
+CW7 xb vss 5f
+CW8 vcas vss 5f
+CW9 ebias vss 5f
 .ends farl_buffer
