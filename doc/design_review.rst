@@ -290,3 +290,130 @@ Findings from the first circuit's results
        are in doc/part1_record.rst.
      - row span
      - not changed, 403.2 mV at tt
+
+Findings on the steps beyond the specification
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 15 10
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+     - state
+   * - DR16
+     - Trim picked at 27 C and 1.8 V cannot hold the span within 0.5 % at
+       every corner's own temperature and supply, and the steps row
+       contradicted the stated step.
+     - breaks the trim rows
+     - The trim rows judge 0.5 % at 27 C and 1.8 V and 1 % at each corner.
+     - trim and trim_steps rows, with the trim DACs
+     - open, the trim DACs are not built yet
+   * - DR17
+     - The register's reset had no source, and en as a register bit would hold
+       the taps at vss after the start-up ramp.
+     - breaks span, startup
+     - rst_n and en are pins, and reset gives the mid-scale codes.
+     - the register's reset test and a power-up with rst_n low
+     - open, the register is not built yet
+   * - DR18
+     - With en low the start-up still kicks pg and pulls about 10 uA.
+     - breaks idd_off
+     - The start-up is gated by en.
+     - idd_off and enable start, with the enable switches
+     - open, enable is not built yet
+   * - DR19
+     - A kick row at 1000 ns would fail from the start, because the passive
+       ladder (113 units against 1 pF taps) has a slow mode of about 220 ns.
+     - false fail
+     - The row is set at 2000 ns. A lower-impedance ladder comes with the drawn
+       macro, aiming at 500 ns.
+     - project row kick_settle (every corner, extracted core)
+     - met; see Results in the README for the figures of the CI run
+   * - DR20
+     - On the macro drawn whole and extracted flat, pg_amp merges with pg and
+       out and fb with w_0, so the stability probes cannot go in.
+     - blocks the macro's stability rows
+     - Each loop's join stays a named two-terminal strap in both views.
+     - stab_core and stab_buf on the extracted macro
+     - open, belongs to the drawn macro
+
+Findings from the drawn core, the model and the datasheet
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 20 15
+
+   * - id
+     - finding
+     - fix, or reason for none
+     - covered by
+     - state
+   * - RV6
+     - ``make`` fails on a fresh clone, because ``function`` simulates the
+       extracted core without drawing it. The README did not say what
+       ``$PYTHON_EXE`` is, the datasheet did not give the record's command
+       line, and a descending drift sweep was reported as not reaching the
+       temperature ends.
+     - ``function`` and ``crossings`` depend on ``layout``. The README says
+       what ``$PYTHON_EXE`` is, the datasheet gives ``python3 -m farl.record
+       TAPFILE`` with the tap file's format, and the drift post names a
+       descending sweep.
+     - the CI run, which starts with ``make check`` on a clean clone;
+       ``tests/test_measure.py`` (descending sweep)
+     - fixed
+   * - RV7
+     - Every bus of the drawn core was drawn and labelled as a port, in
+       alphabetical order, so vb had 79.7 fF to vdd and x1 48.7 fF into
+       w_p043.
+     - Only the ports are labelled and reach the top edge. Buses and tracks
+       follow one order with vss shields between the nets that follow vdd and
+       the quiet ones, and va and vb have identical neighbours (failure note
+       "Every bus of the drawn core drawn as a port").
+     - ``tests/test_layout_ports.py``; rows stab_core and psrr_100k
+     - fixed; vb 6.0 fF to vdd, x1 0.3 fF to w_p043
+   * - RV8
+     - Span rejection fell to 2.8 dB near 2.5 MHz and a 50 mV supply step
+       moved the span by 26 to 28 mV for 3.4 to 5.6 us.
+     - Cascode compensation in the V0 buffer (failure note "Span rejection
+       lost above the buffer's crossover", V0 buffer compensation record).
+       The slow tail is the core's: the pair's well couples the supply edge
+       into va and vb, and pg's wiring capacitance to the substrate leaves pg
+       behind the supply. Moving the pair's well to its tail, vdd-led buses,
+       a compensating cap into vb, two convergence devices and a faster core
+       loop were tried (start-up and step tail record) and none was kept.
+     - project rows psrr_hf, step_span, step_settle
+     - psrr_hf and step_span met; step_settle open (``signoff/pending``)
+   * - RV9
+     - At ss_cold with a 100 us ramp the kick holds pg about 2 us too long and
+       the taps swing from 0.14 to 1.23 V before vdd reaches 1.62 V, unstated;
+       nds and nss read 5.5 V for 0.3 us.
+     - The datasheet gives every tap's range during power-up and the time
+       from which the taps are valid. The 5 V readings are the kit's
+       quasi-static charge partition on nodes held only by off junctions,
+       not the circuit (failure note "Start-up overshoot and the 5 V reading
+       on the NMOS string tops").
+     - the start-up and step tail record; row startup
+     - stated
+   * - RV10
+     - Pref and Pv0 sit far from the M1 and M2 centroid, the span's resistor
+       ratio spans two arrays, va and vb are sensed at bus junctions, and vdd
+       reaches each row through 111 ohm.
+     - Fixed in the drawn macro.
+     - the drawn macro
+     - open, belongs to the drawn macro
+   * - RV11
+     - The drawn core is 0.221 mm2 for about 0.054 mm2 of devices.
+     - The macro aims at 0.10 mm2 for the whole reference.
+     - the drawn macro's area
+     - open, belongs to the drawn macro
+   * - RV12
+     - The model holds the taps at 0 V supply, has flat rejection, no noise,
+       and a supply current fitted at 27 C alone.
+     - Model views come with the macro.
+     - the model bench
+     - open, belongs to the drawn macro
