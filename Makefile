@@ -7,7 +7,7 @@ RUN ?= build/signoff/farl
 CORE_RUN ?= build/signoff/farl_core
 LABEL ?= run in $(RUN)
 
-.PHONY: all deps function check test signoff layout model params plots gmid ladder crossings
+.PHONY: all deps function check test signoff runs $(RUNS) layout model params plots gmid ladder crossings
 
 all: deps function
 
@@ -18,7 +18,10 @@ deps:
 function: layout
 	signoff sim signoff/farl.toml function --corner tt
 
-check: test signoff
+# pytest beside the model fit, then both configurations side by side; -O keeps each one's output whole
+check:
+	$(MAKE) -j 2 -O test model
+	$(MAKE) -j 2 -O runs
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -45,7 +48,13 @@ plots:
 
 # every configuration, whole; only a last line of SIGNOFF PASS is signed off
 signoff: layout model
-	@set -e; for config in $(RUNS); do echo "== signoff run $$config"; signoff run $$config; done
+	$(MAKE) -j 2 -O runs
+
+runs: $(RUNS)
+
+$(RUNS):
+	@echo "== signoff run $@"
+	signoff run $@
 
 # generated sources, committed with their generators
 gmid:

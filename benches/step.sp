@@ -32,7 +32,7 @@ echo "edge_2_us = 25"
 echo "phase_us = 20"
 
 save v(src) v(w_p043) v(w_p039) v(w_p017) v(w_0) v(w_n097) v(w_n318) v(xdut.v0ref)
-tran 2n 45u 0 10n
+tran 2n 45u 0 20n
 let vsrc = v(src)
 let v0ref = v(xdut.v0ref)
 wrdata step.dat vsrc w_p043 w_p039 w_p017 w_0 w_n097 w_n318 v0ref

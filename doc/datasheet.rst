@@ -116,7 +116,8 @@ model with that extracted core. snr is an estimate from .noise.
 .. include:: results.rst
 
 The rows v0, v0_mismatch, function_mismatch, tap_err_p043, tap_err_p039,
-tap_err_p017, tap_err_n097, model_drift and model_tap are the project's own,
+tap_err_p017, tap_err_n097, model_drift, model_tap, psrr_hf, step_span,
+step_settle and kick_settle are the project's own,
 added for cases found after the plan was fixed. They gate like the
 specification's rows.
 
@@ -155,21 +156,163 @@ and the dots the function testbench's nominal run.
 
 .. image:: plot_startup.png
 
-Span after the supply ramp starts, for 10 and 100 us ramps at -20 and 85 C. The
-taps are not valid during the ramp. The span swings from about -390 to
-+840 mV (ss_cold, 100 us, -20 C) while the buffer and the mirrors come up, and
-settles within 1 % by 17.1 us after the supply reaches 1.62 V in the worst case.
+Span after the supply ramp starts, for 10 and 100 us ramps at -20 and 85 C.
+The taps are not valid during the ramp, and every tap is within 1 % of span
+of its final value by 17.4 us after the supply reaches 1.62 V in the worst
+case (the startup row). Before the core starts, the ladder has no sink and
+every tap floats up to about 0.15 V below vdd. When the core starts, the kick
+can hold pg low for about 2 us after va passes its release point, every
+mirror then runs near twice its current for several us, and the taps swing
+before they settle. The ranges below were measured at commit 5a0b0d8, before
+the V0 buffer's compensation changed (start-up and step tail record), with
+each tap's lowest value taken after it first came within 1 % of span of its
+final value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, temperature, ramp
+     - highest tap (V)
+     - lowest tap (V)
+     - supply current peak
+   * - ss_cold, -20 C, 10 us
+     - 1.347
+     - 0.360 (w_0)
+     - 125.5 uA
+   * - ss_cold, -20 C, 100 us
+     - 1.227 (w_p043)
+     - 0.147 (w_n318)
+     - 151.3 uA
+   * - ff_hot, -20 C, 10 us
+     - 1.628
+     - 0.383
+     - 159.9 uA
+   * - ff_hot, 85 C, 100 us
+     - 0.954
+     - 0.217 (w_p017, w_0)
+     - 74.8 uA
+
+No junction is forward-biased by more than 84 mV in any of these runs. A
+multiplier that must not see a tap above 1.0 V during power-up should hold
+its inputs until the taps are valid. On the schematic core a power-up at
+ss_cold shows the NMOS string tops (nds, nss) at about 5 V for 0.3 us. That is
+the kit's quasi-static charge partition on nodes held only by off junctions,
+not the circuit, and the extracted core stays under 0.9 V there (failure note
+13).
 
 .. image:: plot_psrr_noise.png
 
 Rejection of the supply by the span, and the span's noise density. Rejection
-falls from 63 to 69 dB at DC to about 3 dB near 1 to 2 MHz, so supply ripple
-there reaches the span almost undamped.
+is 63 to 69 dB at DC and falls to its least, 24.8 to 27.6 dB, at 10 MHz (the
+shaded band runs from 100 kHz to 10 MHz, the dotted line is the psrr_hf row's
+20 dB).
 
 .. image:: plot_record.png
 
 The record at ff_hot, its worst corner: the shift of each row's zero crossing
 between the realised and the ideal kernel.
+
+In use
+------
+
+The column processor moves the supply and kicks the taps while the reference
+runs. Three testbenches show what the taps do then. Each runs the extracted
+core with the start-up and the V0 buffer as schematic, with 1 pF of gates on
+every tap and the supply behind 10 ohm, at tt, ss_cold and ff_hot. The figures
+come from the CI run named under Results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stimulus
+     - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - project row
+   * - ac on the supply, 100 kHz to 10 MHz
+     - least span rejection (psrr_hf)
+     - 27.5 dB
+     - 24.8 dB
+     - 27.6 dB
+     - at least 20 dB
+   * - 50 mV supply step up and down, 1 ns edges
+     - largest span excursion (step_span)
+     - 1.68 mV
+     - 2.26 mV
+     - 1.59 mV
+     - at most 8 mV
+   * - the same
+     - last tap within 0.1 % of span (step_settle)
+     - 3.26 us
+     - 4.56 us
+     - 0.05 us
+     - at most 2 us, open
+   * - 2.5 V step through 20 fF into every tap
+     - last tap within 0.1 % of span (kick_settle)
+     - 1104 ns
+     - 1175 ns
+     - 1014 ns
+     - at most 2000 ns
+
+The V0 buffer has cascode compensation, so the gate of its output device
+keeps following the supply above the loop's crossover, and a supply step moves
+the span by about 2 mV for tens of ns. The buffer itself is back within 0.1 %
+of span in under 30 ns. What remains is a slow tail of the core current: after
+a step up, every tap and v0ref sit up to 1.3 mV low at ss_cold and come back
+with the core loop's time constant (about 2.4 us). The down step settles in
+under 0.11 us at every corner. The tail comes from the error amplifier's input
+pair, whose well is on vdd, and from pg's wiring capacitance to the
+substrate. The attempts to remove it are in the start-up and step tail record,
+and the row step_settle stays open.
+
+.. image:: plot_step.png
+
+The kick is settled by the ladder's own RC. The 113-unit segment against the
+1 pF taps has a slow mode of about 220 ns, and w_n318, the kernel's centre
+weight, takes the longest. Each tap's peak (the larger of the rising and the
+falling kick, signed) and its settling time to 0.1 % of span:
+
+.. list-table::
+   :header-rows: 1
+
+   * - tap
+     - peak, tt
+     - settling, tt
+     - settling, ss_cold
+     - settling, ff_hot
+   * - w_p043
+     - -45.1 mV
+     - 238 ns
+     - 276 ns
+     - 319 ns
+   * - w_p039
+     - -46.8 mV
+     - 235 ns
+     - 274 ns
+     - 312 ns
+   * - w_p017
+     - -47.0 mV
+     - 188 ns
+     - 222 ns
+     - 290 ns
+   * - w_0
+     - +32.9 mV
+     - 288 ns
+     - 302 ns
+     - 270 ns
+   * - w_n097
+     - -47.5 mV
+     - 886 ns
+     - 954 ns
+     - 807 ns
+   * - w_n318
+     - -58.2 mV
+     - 1104 ns
+     - 1175 ns
+     - 1014 ns
+
+.. image:: plot_kick.png
 
 Model
 -----
@@ -281,9 +424,11 @@ Sign-off
 --------
 
 The specification has no logic, so there is no logic testbench, OpenROAD flow
-or logic fault. In the clone of the CI run named under Results, ``signoff run
---release`` was run once on each configuration after CI, and both ended
-SIGNOFF PASS:
+or logic fault. In the CI run named under Results, ``signoff/farl_core.toml``
+ended SIGNOFF PASS and ``signoff/farl.toml`` SIGNOFF OPEN, because the project
+row step_settle misses and stands in ``signoff/pending``. Every other row of
+both configurations is met, and all three planted faults are caught. No
+release run was made, since a release needs nothing open.
 
 .. list-table::
    :header-rows: 1
@@ -293,7 +438,8 @@ SIGNOFF PASS:
      - not applicable
      - faults caught
    * - signoff/farl.toml
-     - lock, rebuilt (three model cards), spec (21 items)
+     - lock, rebuilt (three model cards), spec (24 of 25 items, step_settle
+       open)
      - logic, liberty, arcs, reference (no Liberty, the rows judge the
        transistors and the model), goals (none bounded)
      - q2_open (spec:drift), w_p017_low (spec:model_tap)
@@ -302,11 +448,10 @@ SIGNOFF PASS:
      - lef, rebuilt, goals
      - ladder_unit_misstrapped (lvs)
 
-Two items stay in ``signoff/pending``, and neither gates a release. The
-stretch row psrr_100k misses at ss_cold (29.3 dB against 30 dB at 100 kHz).
-At 100 kHz w_0 itself moves at -23.6 dB, so the rest is the V0 buffer's own
-rejection, and a 20 pF capacitor from pg to vdd that reached 30.8 dB was not
-kept for its area.
-V0's spread under mismatch, 6.4 to 6.9 mV sigma, misses the 3 mV we aimed at,
-while its row v0_mismatch is met. That spread comes from v0ref, the core
-current into Rv0, which follows the span.
+Two items stay in ``signoff/pending``. The row step_settle misses at tt and
+ss_cold (see In use). V0's spread under mismatch, about 7 mV sigma, misses the
+3 mV we aimed at, while its row v0_mismatch is met. That spread comes from
+v0ref, the core current into Rv0, which follows the span, and the cascode
+compensated buffer adds 2.3 to 2.7 mV sigma of its own offset. The stretch row
+psrr_100k, missed before the buses were reordered, is now met at every
+corner.
