@@ -1,14 +1,19 @@
 FARL operating point, span and tap errors
 .include $ROOT/benches/tapload.sp
-* the start-up and buffer stay schematic when the drawn core is signed off alone
+* the start-up, buffer, enable switches and trim DACs stay schematic when the drawn core is
+* signed off alone
 .include $ROOT/design/farl_startup.sp
 .include $ROOT/design/farl_buffer.sp
+.include $ROOT/design/farl_enable.sp
+.include $ROOT/design/farl_trim_span.sp
+.include $ROOT/design/farl_trim_v0.sp
 .include $ROOT/design/farl.sp
 
 Vsrc src 0 {vdd}
 Rsrc src vdd 10
 
-Xdut vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 farl
+* en high, both trim codes at mid-scale (10000), tied to the supply
+Xdut vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 vdd vdd 0 0 0 0 vdd 0 0 0 0 farl
 Xl1 w_p043 0 farl_tapload
 Xl2 w_p039 0 farl_tapload
 Xl3 w_p017 0 farl_tapload

@@ -1,5 +1,5 @@
 * farl_mirrors: ladder source and sink, V0 reference leg, cascode bias
-.subckt farl_mirrors vdd vss pg pcas ltop lbot v0ref
+.subckt farl_mirrors vdd vss pg pcas ltop lbot v0ref nd
 
 * Psrc, nine strings of two source units mirrored from Pdio, cascoded into the ladder top
 XPS_1A ps psg ps_1a vdd farl_mirrors_srcunit

@@ -1,5 +1,7 @@
 * farl_startup: kicks pg low until va passes a pnp replica biased from pg
-.subckt farl_startup vdd vss pg va
+.subckt farl_startup vdd vss pg va en en_b
+* gated by en (DR18): with en low, pg at vdd leaves va and the replica at vss, which is the state
+* that asks for a kick, so en_b turns off the always-on pfets, holds sx low, and en opens the kick
 
 * replica: one core unit from pg into four pnp, so vrep sits near VBE1 - VT ln 26 (85 mV down)
 XPR vrep pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -12,7 +14,7 @@ XQR4 vss vss vrep sky130_fd_pr__pnp_05v5_W3p40L3p40
 * the unit keeps every node of the comparator at a well-defined current, which the
 * operating point needs to converge at ss -20 C
 XPT tail pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMS1 tail vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS1 tail en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * comparator, va side twice as wide: with both inputs equal, as at zero current, it asks for a kick
 * the release point is then about vrep + 25 mV, 60 mV under a running va and 50 mV over a
@@ -26,12 +28,16 @@ XMNB d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.
 
 * inverter, loaded like the tail; sx high asks for the kick
 XPI sx pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMS7 sx vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS7 sx en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS6 sx d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * kick, a few uA at most: enough to beat the amplifier in the low-current state, where its
 * bias is halved, and weak enough that the amplifier wins in any high-current state
-XMS3 pg sx vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMS3 pg sx ks vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* en in series with the kick, w=1 l=1: in triode under the l=20 kick it drops millivolts
+XMSE ks en vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sx held low with en low; l=1 so that its off leakage stays far under MS7's current
+XMSX sx en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire loads, drop once drawn
 Cw_sx sx vss 5f

@@ -94,7 +94,8 @@ def transistor_deck(header, netlist, vdd):
         "",
         f"Vsrc src 0 {vdd}",
         f"Rsrc src vdd {SOURCE_OHMS}",
-        "Xdut vdd 0 " + " ".join(TAPS) + " farl",
+        # en high and both trim codes at mid-scale (10000), tied to the supply
+        "Xdut vdd 0 " + " ".join(TAPS) + " vdd vdd 0 0 0 0 vdd 0 0 0 0 farl",
         *tapload,
         *loads,
         "",

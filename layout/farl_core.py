@@ -745,6 +745,9 @@ def well_tap(cell, x, height, pmos):
 # net order of the buses and of every channel
 
 PORTS = ["vdd", "vss", "pg", "pg_amp", "va", "v0ref", *TAPS]
+# nets that the trim DACs at the farl level join, labelled where their buses end so that the
+# drawing changes by labels alone: nd takes the span DAC's current (v0ref, the V0 DAC's, is a port)
+TRIM_PORTS = ["nd"]
 INPUTS = ("va", "vb")
 QUIET_PORTS = ["v0ref", *TAPS]
 FOLLOWS_VDD = {"vdd", "pg", "pg_amp", "pcas", "x1", "psg", "l1", "l2", "m1", "m2", "ps", "pds", "pr", "pv"}
@@ -869,10 +872,10 @@ class Layout:
                 self.add_track(net, y, min(reached))
         return track_y
 
-    def buses(self, ports, order):
+    def buses(self, ports, order, labelled=()):
         """A met3 bus for every net at the right, in the given order, joined to each of its
         tracks; a net with a wide track gets a wide bus. Ports run up to the top edge and are
-        labelled there.
+        labelled there; a net in labelled is labelled on its bus's top track, where it ends.
 
         vss may come more than once. Each of its buses runs the whole height, and every vss
         track runs on to the last of them with a via at each, so the shields are one net."""
@@ -905,6 +908,10 @@ class Layout:
         for net in ports:
             x, _ = self.bus_x[net]
             cell.add(gdstk.Label(net, (x, top), layer=LABEL[M3][0], texttype=LABEL[M3][1]))
+        for net in labelled:
+            x, _ = self.bus_x[net]
+            y = max(y for y, _, _ in self.tracks[net])
+            cell.add(gdstk.Label(net, (x, y), layer=LABEL[M3][0], texttype=LABEL[M3][1]))
         self.right = self.bus_slots[-1][1] + self.bus_slots[-1][2] / 2 + BUS_SPACE
         self.bus_top = top
 
@@ -1250,7 +1257,7 @@ def build():
     """The whole core with its buses; the strings' end wiring then includes the tracks and
     buses that carry their current."""
     layout = draw_core()
-    layout.buses(PORTS, shielded(layout.tracks))
+    layout.buses(PORTS, shielded(layout.tracks), TRIM_PORTS)
     strings = {string["name"]: string for string in layout.strings}
     for name, net, y, x_from, width in layout.wires:
         x_bus, bus_width = layout.bus_x[net]

@@ -12,9 +12,9 @@ from spice_copy import (assert_ran_clean, NGSPICE_SECONDS, PARALLEL, bench_table
 BENCHES = ["function", "dc", "drift", "psrr", "noise", "startup", "stab_core", "stab_buf"]
 
 START_UP = {
-    "design/farl.sp": "Xstart vdd vss pg va farl_startup",
-    "benches/stab_core.sp": "Xstart vdd 0 pg va farl_startup",
-    "benches/stab_buf.sp": "Xstart vdd 0 pg va farl_startup",
+    "design/farl.sp": "Xstart vdd vss pg va en en_b farl_startup",
+    "benches/stab_core.sp": "Xstart vdd 0 pg va vdd en_b farl_startup",
+    "benches/stab_buf.sp": "Xstart vdd 0 pg va vdd en_b farl_startup",
 }
 FAULT = ["* deliberate test fault: pg tied to vdd holds every core PMOS off, at zero current",
          "Vdead vdd pg 0"]

@@ -9,6 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "layout" / "farl_core.py"
 TAPS = ["w_p043", "w_p039", "w_p017", "w_0", "w_n097", "w_n318"]
 PORTS = ["vdd", "vss", "pg", "pg_amp", "va", "v0ref", *TAPS]
+# the span DAC's net, labelled where its bus ends, not run to the top
+TRIM_PORTS = ["nd"]
 MET3_LABEL = (70, 5)
 
 # nets that sit on vdd or a fixed VSG below it, and nets that must stay clear of them
@@ -64,7 +66,7 @@ def order_problems(order):
 def test_only_ports_labelled(built):
     _, cell = built
     found = sorted(label.text for label in cell.labels)
-    assert found == sorted(PORTS)
+    assert found == sorted(PORTS + TRIM_PORTS)
     assert all((label.layer, label.texttype) == MET3_LABEL for label in cell.labels)
 
 
@@ -78,10 +80,14 @@ def test_only_ports_reach_the_top(built):
             reaching.add(slots.get(round((x0 + x1) / 2, 3), f"met3 at x={x0:.2f}"))
     assert reaching == set(PORTS)
 
-    # every label sits at the top of its own bus
+    # every port's label sits at the top of its own bus, a trim net's on its bus's top track
     for label in cell.labels:
         x, y = label.origin
-        assert slots.get(round(x, 3)) == label.text and abs(y - layout.bus_top) < 1e-3
+        assert slots.get(round(x, 3)) == label.text
+        if label.text in TRIM_PORTS:
+            assert abs(y - max(t for t, _, _ in layout.tracks[label.text])) < 1e-3
+        else:
+            assert abs(y - layout.bus_top) < 1e-3
 
 
 def test_bus_order(built):
