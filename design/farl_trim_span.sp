@@ -1,63 +1,62 @@
-* farl_trim_span: 5-bit span trim, a current that steps the Ndio current by about 0.28 % a code
-*
-* A pfet M-2M ladder on pg divides one unit's current I into I/2 ... I/32 (and I/32 to its
-* termination). Each bit steers its share into out (nd, beside Pref's current) or into the
-* complement diode, whose 1:1 mirror sinks the complement from out. The net current into out is
-* (2 code - 32) I/32: zero at mid-scale (code 16, b4 alone), one step is I/16, and the range is
-* -16 to +15 steps. Ndio, and with it the sink and the source, scale alike, so no tap ratio moves.
-* With en low pg sits at vdd, and the ladder and the mirror carry nothing.
-*
-* Every ladder device has its gate on pg and its body on vdd, so the division is exact while each
-* branch's last device stays saturated (drains at nd or at the complement diode, 0.3 V or more
-* under pg plus |Vt|): it is the charge-sheet current's linearity in the source and drain terms.
+* farl_trim_span: 5-bit span trim, (2 code - 32) steps of I/16 into nd
 .subckt farl_trim_span vdd vss pg out b4 b3 b2 b1 b0
 
-* M-2M ladder, unit w=1.1 l=20 pfet_01v8_lvt, the core's device: I near 92 nA, 0.135 of a core unit
-* (0.68 uA at w=8), so that I/16 is 0.28 % of Pref's 2.04 uA. 0.084 uA/um, gm/ID 24 in weak
-* inversion, table pfet_01v8_lvt tt L=20 VDS=0.6; long units keep the ratio free of length modulation.
-* leg b4, I/2
-XL4A vdd pg n4 farl_trim_span_unit
-XL4B n4 pg d4 farl_trim_span_unit
-XS4 vdd pg a3 farl_trim_span_unit
-* leg b3, I/4
-XL3A a3 pg n3 farl_trim_span_unit
-XL3B n3 pg d3 farl_trim_span_unit
-XS3 a3 pg a2 farl_trim_span_unit
-* leg b2, I/8
-XL2A a2 pg n2 farl_trim_span_unit
-XL2B n2 pg d2 farl_trim_span_unit
-XS2 a2 pg a1 farl_trim_span_unit
-* leg b1, I/16
-XL1A a1 pg n1 farl_trim_span_unit
-XL1B n1 pg d1 farl_trim_span_unit
-XS1 a1 pg a0 farl_trim_span_unit
-* leg b0, I/32, and the termination, I/32, which always goes to the complement
-XL0A a0 pg n0 farl_trim_span_unit
-XL0B n0 pg d0 farl_trim_span_unit
-XLTA a0 pg nt farl_trim_span_unit
-XLTB nt pg cmp farl_trim_span_unit
+* M-2M ladder on pg, I = 92 nA in all
+* Every body is on vdd. The division is exact only while all devices share one gate and one body.
+XL4A vdd pg n4 vdd farl_trim_span_unit
+XL4B n4 pg d4 vdd farl_trim_span_unit
+XS4 vdd pg a3 vdd farl_trim_span_unit
+XL3A a3 pg n3 vdd farl_trim_span_unit
+XL3B n3 pg d3 vdd farl_trim_span_unit
+XS3 a3 pg a2 vdd farl_trim_span_unit
+XL2A a2 pg n2 vdd farl_trim_span_unit
+XL2B n2 pg d2 vdd farl_trim_span_unit
+XS2 a2 pg a1 vdd farl_trim_span_unit
+XL1A a1 pg n1 vdd farl_trim_span_unit
+XL1B n1 pg d1 vdd farl_trim_span_unit
+XS1 a1 pg a0 vdd farl_trim_span_unit
+XL0A a0 pg n0 vdd farl_trim_span_unit
+XL0B n0 pg d0 vdd farl_trim_span_unit
 
-* steering, one pair a bit: on to out with the bit high, on to the complement with it low
+* termination, I/32, always to the complement
+XLTA a0 pg nt vdd farl_trim_span_unit
+XLTB nt pg cmp vdd farl_trim_span_unit
+
+* steering
 XW4 vdd vss d4 out cmp b4 farl_trim_span_steer
 XW3 vdd vss d3 out cmp b3 farl_trim_span_steer
 XW2 vdd vss d2 out cmp b2 farl_trim_span_steer
 XW1 vdd vss d1 out cmp b1 farl_trim_span_steer
 XW0 vdd vss d0 out cmp b0 farl_trim_span_steer
 
-* complement diode and its 1:1 mirror, 3 to 92 nA, w=2 l=20 nfet_01v8, 0.046 uA/um at most,
-* weak inversion (gm/ID 25, table nfet_01v8 tt L=20 VDS=0.6); the diode sits near 0.4 V and the
-* mirror's drain at nd, where length modulation at L=20 moves it by well under a step
-XNC cmp cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNM out cmp vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* complement diode and its mirror, 3 to 92 nA
+XNC cmp cmp vss vss farl_trim_span_nstring
+XNM out cmp vss vss farl_trim_span_nstring
 .ends farl_trim_span
 
-.subckt farl_trim_span_unit s g d
-XM d g s s sky130_fd_pr__pfet_01v8_lvt w=1.1 l=20 ad=0.319 as=0.319 pd=2.78 ps=2.78
+* Four devices in series, because a single l=20 device splits the MSB 1 % off and makes the step
+* into mid-scale 30 % large. 0.084 uA/um at the L=20 equivalent, gm/ID 7.2, table pfet_01v8_lvt tt
+* L=20 VDS=0.6
+.subckt farl_trim_span_unit s g d b
+XM1 m1 g s b sky130_fd_pr__pfet_01v8_lvt w=4.34 l=20 ad=1.259 as=1.259 pd=9.26 ps=9.26
+XM2 m2 g m1 b sky130_fd_pr__pfet_01v8_lvt w=4.34 l=20 ad=1.259 as=1.259 pd=9.26 ps=9.26
+XM3 m3 g m2 b sky130_fd_pr__pfet_01v8_lvt w=4.34 l=20 ad=1.259 as=1.259 pd=9.26 ps=9.26
+XM4 d g m3 b sky130_fd_pr__pfet_01v8_lvt w=4.34 l=20 ad=1.259 as=1.259 pd=9.26 ps=9.26
 .ends farl_trim_span_unit
 
-* A bit's pair of pfet switches and the inverter that drives the one to out. The switches pass at
-* most 46 nA with their gates at vss and sources at 0.4 V or more, so they drop millivolts; l=1
-* keeps the off one's leakage far under a step. The inverter is static, min width, l=0.5 for leakage.
+* Four w=2 l=20 nfet_01v8 in series, so that the diode sits nearer nd and the mirror's drain moves
+* it by little. At most 0.18 uA/um at the L=20 equivalent, gm/ID 11, table nfet_01v8 tt L=20 VDS=0.6
+.subckt farl_trim_span_nstring d g s b
+XM1 d g m1 b sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2 m1 g m2 b sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3 m2 g m3 b sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4 m3 g s b sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends farl_trim_span_nstring
+
+* A bit's two switches and the inverter for the one to out
+* The switch's source (d) sits one VSG above its grounded gate whichever way the bit goes, so the
+* leg's drain does not follow nd or cmp. Switches at most 0.11 uA/um, gm/ID 17, table pfet_01v8 tt
+* L=1 VDS=0.2. The inverter is static, l=0.5 for leakage.
 .subckt farl_trim_span_steer vdd vss d out cmp b
 XPI bb b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNI bb b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
