@@ -49,6 +49,12 @@ HF_BAND = (1e5, 1e7)
 SETTLE_FRACTION = 1e-3
 PHASE_WINDOW = {"step": 2e-6, "kick": 0.5e-6}
 
+# trim DACs: each sweep runs one DAC over every code with the other at mid-scale
+TRIM_SWEEPS = {"span": "span_mv", "v0": "v0_mv"}
+TRIM_CODES = 32
+TRIM_MID = 16
+TRIM_ENDS = ("up", "down", "cross")
+
 
 # run.log
 
@@ -537,6 +543,29 @@ def _kick(folder):
     return figures
 
 
+# trim DACs
+
+def trim_steps(values):
+    """Steps and ends of one DAC's sweep, values indexed by code, each in % of the mid-scale value."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (TRIM_CODES,):
+        raise MeasureError(f"{values.size} codes, {TRIM_CODES} are needed")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a code's value is not finite")
+    mid = values[TRIM_MID]
+    if not mid > 0:
+        raise MeasureError(f"the mid-scale value is {mid:g}, not positive")
+    steps = 100 * np.diff(values) / mid
+    return {
+        "step_max_pct": steps.max(),
+        "step_min_pct": steps.min(),
+        "lo_pct": 100 * (values[0] - mid) / mid,
+        "hi_pct": 100 * (values[-1] - mid) / mid,
+        "step_max_code": int(np.argmax(steps)),
+        "step_min_code": int(np.argmin(steps)),
+    }
+
+
 # command line
 
 def converged_in_dc(path):
@@ -566,9 +595,12 @@ def _table(folder, kind):
     return table, scale(table, SCALES[kind])
 
 
-def _taps(folder):
+def _tap_figures(folder, prefix=""):
+    """The taps figures from a run.log whose names all start with prefix."""
+    log = folder / "run.log"
     names = ["va_v", "idd_ua"] + ["v_" + tap for tap in TAPS]
-    values = read_log(folder / "run.log", names)
+    found = read_log(log, [prefix + name for name in names])
+    values = {name: found[prefix + name] for name in names}
     result = tap_errors({tap: values["v_" + tap] for tap in TAPS})
     running_state({"va_v": values["va_v"], "idd_ua": values["idd_ua"], "span_mv": result["span_mv"]})
 
@@ -578,9 +610,27 @@ def _taps(folder):
 
     # The function bench shares this post and has no ladder probes. A deck that has some must
     # have all of them.
-    if _mentions(folder / "run.log", PROBES):
-        probes = read_log(folder / "run.log", PROBES)
-        figures["isrc_isnk_pct"] = source_sink_pct({tap: values["v_" + tap] for tap in TAPS}, probes)
+    probes = [prefix + name for name in PROBES]
+    if _mentions(log, probes):
+        found = read_log(log, probes)
+        figures["isrc_isnk_pct"] = source_sink_pct({tap: values["v_" + tap] for tap in TAPS},
+                                                   {name: found[prefix + name] for name in PROBES})
+    return figures
+
+
+def _taps(folder):
+    return _tap_figures(folder)
+
+
+def _trim_ends(folder):
+    figures = {}
+    for extreme in TRIM_ENDS:
+        found = _tap_figures(folder, f"{extreme}_")
+        if "isrc_isnk_pct" not in found:
+            raise MeasureError(f"no ladder probes for the {extreme} codes")
+        # The trim moves span and V0 on purpose, so the error against 400 mV and 900 mV is left out.
+        del found["func_err_pct"]
+        figures.update({f"{extreme}_{name}": value for name, value in found.items()})
     return figures
 
 
@@ -636,8 +686,31 @@ def _noise(folder):
     return {"snr_db": snr_db(values["span_op_mv"] * 1e-3, rms), "noise_uv": rms * 1e6}
 
 
+def _trim_steps(folder):
+    quantities = ["span_mv", "v0_mv", "va_v", "idd_ua"]
+    names = [f"{sweep}_code{code}_{quantity}" for sweep in TRIM_SWEEPS for code in range(TRIM_CODES)
+             for quantity in quantities]
+    values = read_log(folder / "run.log", names)
+
+    figures = {}
+    for sweep, measured in TRIM_SWEEPS.items():
+        for code in range(TRIM_CODES):
+            point = {quantity: values[f"{sweep}_code{code}_{quantity}"] for quantity in quantities}
+            try:
+                running_state(point)
+            except MeasureError as error:
+                raise MeasureError(f"{sweep} code {code}: {error}") from None
+        result = trim_steps([values[f"{sweep}_code{code}_{measured}"] for code in range(TRIM_CODES)])
+        for name in ("step_max_pct", "step_min_pct", "lo_pct", "hi_pct"):
+            figures[f"{sweep}_{name}"] = result[name]
+        print(f"note: {sweep} steps from {result['step_min_pct']:.4f} % (code {result['step_min_code']} up) "
+              f"to {result['step_max_pct']:.4f} % (code {result['step_max_code']} up)", file=sys.stderr)
+    return figures
+
+
 KINDS = {"taps": _taps, "drift": _drift, "startup": _startup, "stab": _stab, "psrr": _psrr, "noise": _noise,
-         "step": _step, "kick": _kick}
+         "step": _step, "kick": _kick, "trim_steps": _trim_steps,
+         "trim_ends": _trim_ends}
 
 # Notes go to stderr and hold no '=', because signoff reads every "name = number" line of a post
 # script's output as a figure.
