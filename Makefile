@@ -43,7 +43,7 @@ params: model
 
 # datasheet plots and table of results from whole runs of both configurations
 plots:
-	$(PYTHON) -m farl.plots $(RUN)
+	$(PYTHON) -m farl.plots $(RUN) "$(LABEL)"
 	$(PYTHON) -m farl.results "$(LABEL)" --farl $(RUN) --core $(CORE_RUN)
 
 # every configuration, whole; only a last line of SIGNOFF PASS is signed off

@@ -90,17 +90,17 @@ Operating conditions
      - tt (27 C, 1.8 V), ss_cold (slow, -20 C, 1.62 V, high resistors),
        ff_hot (fast, 85 C, 1.98 V, low resistors)
 
-At typical the settled taps are 0.9565, 0.9515, 0.9241, 0.9017, 0.7798 and
-0.4985 V (function bench at tt, in the run named under Results). The supply
-current, the V0 buffer included, is 66.1 uA at tt, 59.1 uA at ss_cold and
-74.8 uA at ff_hot. The span is 403.2 mV at tt, 0.8 % above 400 mV, because
+At typical the settled taps are 0.9567, 0.9517, 0.9243, 0.9019, 0.7800 and
+0.4988 V (function bench at tt, in the run named under Results). The supply
+current, the V0 buffer included, is 71.8 uA at tt, 64.3 uA at ss_cold and
+81.2 uA at ff_hot. The span is 403.2 mV at tt, 0.8 % above 400 mV, because
 whole units can't centre it without moving the drift.
 
 Results
 -------
 
-The table below comes from ``.ci/run`` on a clean clone of commit 582eae6, with
-an empty HOME, on 2026-12-22. It lists every row of ``signoff/farl.toml`` and
+The table below comes from ``.ci/run`` on a clean clone of commit efcae0e, with
+an empty HOME, on 2026-12-23. It lists every row of ``signoff/farl.toml`` and
 ``signoff/farl_core.toml``, with the limit, the worst value (or the range, for
 two-sided and 3-sigma rows) and its corner. Mismatch rows are the mean plus or
 minus 3 sigma of 30 fixed-seed samples at tt, ss_cold and ff_hot.
@@ -139,7 +139,7 @@ The layout and its matching are described in the layout document.
 Curves
 ------
 
-All plots come from ``python3 -m farl.plots build/signoff/farl``, run in the
+All plots come from ``python3 -m farl.plots build/signoff/farl LABEL``, run in the
 clean clone of the CI run named under Results.
 
 .. image:: plot_span_temp.png
@@ -158,7 +158,7 @@ and the dots the function testbench's nominal run.
 
 Span after the supply ramp starts, for 10 and 100 us ramps at -20 and 85 C.
 The taps are not valid during the ramp, and every tap is within 1 % of span
-of its final value by 17.4 us after the supply reaches 1.62 V in the worst
+of its final value by 17.3 us after the supply reaches 1.62 V in the worst
 case (the startup row). Before the core starts, the ladder has no sink and
 every tap floats up to about 0.15 V below vdd. When the core starts, the kick
 can hold pg low for about 2 us after va passes its release point, every
@@ -244,8 +244,8 @@ come from the CI run named under Results.
      - at most 8 mV
    * - the same
      - last tap within 0.1 % of span (step_settle)
-     - 3.26 us
-     - 4.56 us
+     - 3.23 us
+     - 4.55 us
      - 0.05 us
      - at most 2 us, open
    * - 2.5 V step through 20 fF into every tap

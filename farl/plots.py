@@ -84,6 +84,14 @@ def view(run):
 
 # figures
 
+# the run as the captions name it, the folder unless a label is given
+RUN_LABEL = None
+
+
+def source(run):
+    return RUN_LABEL or str(run)
+
+
 def _save(figure, output, caption):
     lines = textwrap.wrap(caption, 115)
     figure.text(0.01, 0.015, "\n".join(lines), fontsize=7, color="0.35")
@@ -113,7 +121,7 @@ def plot_span_temp(run, output):
     axes.set_ylabel("span (mV)")
     axes.set_title("Span over temperature, each corner at its own supply")
     axes.legend(loc="best")
-    _save(figure, output, f"Transistors ({view(run)}) and model (dashed), from {run}")
+    _save(figure, output, f"Transistors ({view(run)}) and model (dashed), from {source(run)}")
     return folders
 
 
@@ -159,7 +167,7 @@ def plot_tap_errors(run, output):
     axes.set_ylabel("tap error (% of span)")
     axes.set_title("Signed tap errors against the ±0.5 % limit")
     axes.legend(loc="upper center", ncol=2)
-    _save(figure, output, f"dc bench samples and function bench ({view(run)}), from {run}")
+    _save(figure, output, f"dc bench samples and function bench ({view(run)}), from {source(run)}")
 
     spec = run / "spec"
     return [spec / "function" / corner for corner in CORNERS] + [spec / "dc" / f"{corner}_sample_*" for corner in CORNERS]
@@ -183,7 +191,7 @@ def plot_startup(run, output):
 
     panels[0].set_ylabel("span (mV)")
     panels[0].legend(loc="lower right")
-    _save(figure, output, f"Start-up transient ({view(run)}), from {run}")
+    _save(figure, output, f"Start-up transient ({view(run)}), from {source(run)}")
     return folders
 
 
@@ -211,7 +219,7 @@ def plot_psrr_noise(run, output):
     for axes in (rejection, noise):
         axes.set_xlabel("frequency (Hz)")
         axes.legend(loc="best")
-    _save(figure, output, f"Small-signal runs ({view(run)}), from {run}")
+    _save(figure, output, f"Small-signal runs ({view(run)}), from {source(run)}")
     return folders
 
 
@@ -245,7 +253,7 @@ def _plot_taps(run, output, bench, title, caption, unit, scale_time, shown_fract
     panels[0].set_ylabel("tap minus its value before (mV)")
     panels[-1].legend(loc="best", ncol=2)
     figure.suptitle(title, fontsize=9)
-    _save(figure, output, f"{caption} ({view(run)}), dotted lines at 0.1 % of span, from {run}")
+    _save(figure, output, f"{caption} ({view(run)}), dotted lines at 0.1 % of span, from {source(run)}")
     return folders
 
 
@@ -297,7 +305,7 @@ def plot_record(run, output):
     inset.set_title("response, rows 2 to 25", fontsize=6)
 
     largest = ", ".join(f"{name} {abs(results[name][1]):.4f}" for name in CORNERS)
-    _save(figure, output, f"Verilog-A model's taps (largest shift {largest} px), from {run}")
+    _save(figure, output, f"Verilog-A model's taps (largest shift {largest} px), from {source(run)}")
     return folders
 
 
@@ -313,11 +321,13 @@ PLOTS = {
 
 
 def main(argv=None):
+    global RUN_LABEL
     args = sys.argv[1:] if argv is None else list(argv)
-    if len(args) > 1:
-        print("usage: python3 -m farl.plots [RUN]", file=sys.stderr)
+    if len(args) > 2:
+        print("usage: python3 -m farl.plots [RUN [LABEL]]", file=sys.stderr)
         return 1
     run = Path(args[0] if args else DEFAULT_RUN)
+    RUN_LABEL = args[1] if len(args) > 1 else None
     if not (run / "spec").is_dir():
         print(f"farl.plots: {run / 'spec'} is missing, so {run} is not a run folder of signoff", file=sys.stderr)
         return 1

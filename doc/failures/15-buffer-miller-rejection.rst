@@ -18,5 +18,5 @@ from w_0 to the cascode's source, a low-impedance node, so ``first`` keeps its
 own capacitance to vdd at high frequency. The cascode's bias node needed a
 1 pF MIM to keep w_0's ripple off ``first``, and a 0.5 pF MIM from ``first`` to
 vdd damps the inner loop. The least rejection is now 24.8 to 27.6 dB and the
-step moves the span by 1.6 to 2.3 mV (run folder of the merged tree, tt,
-ss_cold, ff_hot). The attempts are in the V0 buffer compensation record.
+step moves the span by 1.6 to 2.3 mV (psrr and step benches at tt, ss_cold and
+ff_hot in the clean-clone CI run of efcae0e). The attempts are in the V0 buffer compensation record.

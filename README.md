@@ -88,19 +88,22 @@ them). doc/layout.rst gives the arrays and their centroids.
 | string | units | link per unit (ohm) | end wiring (ohm) | end wiring / string |
 |---|---|---|---|---|
 | r1a | 92 | 2.113 | 11.7 | 0.0103% |
-| r0 | 10 | 2.113 | 9.1 | 0.0737% |
+| r0 | 10 | 2.113 | 9.2 | 0.0743% |
 | r1b | 92 | 2.113 | 10.5 | 0.0093% |
-| rv0 | 136 | 2.113 | 52.2 | 0.0311% |
-| ladder | 184 | 2.113 | 75.7 | 0.0333% |
+| rv0 | 136 | 2.113 | 45.6 | 0.0272% |
+| ladder | 184 | 2.113 | 60.8 | 0.0268% |
 
-farl_core is 333.7 x 662.8 um, and signoff reports farl_core.area_um2 = 221,410
-um2 in the CI run named under Results, which also printed the link table above. The extracted netlist keeps one device per unit: 859
-devices, none with m (680 res_high_po units with their dummies, 25 pnp, the MIM
-and the transistors).
+farl_core is 338.2 x 674.8 um, and signoff reports farl_core.area_um2 = 228,289
+um2 in the CI run named under Results, which also printed the link table above.
+Only its twelve ports run to the top edge with a label. The buses are ordered so
+that vss shields stand between the nets that follow the supply and the quiet
+ones, and va and vb have the same neighbours (doc/layout.rst). The extracted
+netlist keeps one device per unit: 916 devices, none with m (680 res_high_po
+units with their dummies, 25 pnp, the MIM and 210 transistors).
 
 ## Results
 
-Main figures from `.ci/run` on a clean clone of commit 582eae6 on 2026-12-22,
+Main figures from `.ci/run` on a clean clone of commit efcae0e on 2026-12-23,
 with shared/ beside it. The datasheet (doc/datasheet.rst) lists every row of
 both configurations with its corner, source and run, the area, the model and
 the plots. "Extracted core" means the drawn farl_core, C-only extraction, with
@@ -108,19 +111,26 @@ the start-up and buffer as schematic.
 
 | row | limit | worst | corner | source |
 |---|---|---|---|---|
-| span, 3 sigma of 30 samples | 380 to 420 mV | 393.8 to 412.8 mV | ss_cold | extracted core |
-| tap_err, 3 sigma of 30 samples | at most 0.5 % of span | 0.168 % | ss_cold | extracted core |
+| span, 3 sigma of 30 samples | 380 to 420 mV | 392.5 to 413.4 mV | ff_hot, ss_cold | extracted core |
+| tap_err, 3 sigma of 30 samples | at most 0.5 % of span | 0.181 % | tt | extracted core |
 | drift, box method | at most 60 ppm/C | 20.7 ppm/C | ss_cold | extracted core |
 | psrr_dc | at least 45 dB | 63.2 dB | ss_cold | extracted core |
-| snr, 10 Hz to 1 MHz (estimate from .noise) | at least 60 dB | 68.0 dB | ss_cold | extracted core |
-| startup | at most 50 us | 17.1 us | ss_cold, 10 us ramp, 85 C | extracted core |
-| idd | at most 120 uA | 66.1 uA | tt | extracted core |
+| psrr_100k (stretch) | at least 30 dB | 39.9 dB | ss_cold | extracted core |
+| snr, 10 Hz to 1 MHz (estimate from .noise) | at least 60 dB | 67.9 dB | ss_cold | extracted core |
+| startup | at most 50 us | 17.3 us | ss_cold, 10 us ramp, 85 C | extracted core |
+| idd | at most 120 uA | 71.8 uA | tt | extracted core |
 | model_agree | at most 0.3 % | 0.0092 % | ss_cold | model against extracted core |
+| psrr_hf, 100 kHz to 10 MHz (project) | at least 20 dB | 24.8 dB | ss_cold | extracted core |
+| step_span, 50 mV supply step (project) | at most 8 mV | 2.26 mV | ss_cold | extracted core |
+| step_settle, to 0.1 % of span (project) | at most 2 us | 4.55 us, missed | ss_cold | extracted core |
+| kick_settle, 50 fC into every tap (project) | at most 2000 ns | 1175 ns | ss_cold | extracted core |
 | core_span, drawn core alone | 380 to 420 mV | 402.0 to 403.3 mV | ff_hot, ss_cold | extracted core |
-| area of farl_core | reported | 221,414 um2 | | layout |
+| area of farl_core | reported | 228,289 um2 | | layout |
 
-Both `signoff/farl.toml` and `signoff/farl_core.toml` end SIGNOFF PASS, and
-their three planted faults are caught.
+`signoff/farl_core.toml` ends SIGNOFF PASS. `signoff/farl.toml` ends SIGNOFF
+OPEN: every locked row is met, and the one failing row is the project row
+step_settle, which stays in `signoff/pending` after three recorded attempts
+(doc/failures/14-step-tail.rst). The three planted faults are caught.
 
 ## Using it
 
@@ -136,7 +146,8 @@ copies the fitted model cards into model/ for committing, and `make plots`
 redraws the datasheet's plots from a run folder (`RUN=build/signoff/farl`).
 
 The whole of `.ci/run` (packages, pytest, the layout and `signoff run` on both
-configurations, with the model fit) took 8 min 46 s on 8 cores in the run above, and pytest passed 121 tests.
+configurations, with the model fit) took 7 min 48 s on 8 cores in the run above,
+and pytest passed 139 tests.
 
 The project needs the sign-off command `signoff` (`signoff help`), ngspice 45,
 OpenVAF, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. Only a
