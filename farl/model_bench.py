@@ -11,6 +11,7 @@ import numpy as np
 
 from farl import record
 from farl.ladder import TAPS
+from farl.trim_bench import MID, TOP, code_params
 from farl.measure import (MeasureError, box_drift_ppm, column, read_log, read_table, running_state,
                           running_sweep, scale, tap_errors, worst)
 
@@ -30,6 +31,10 @@ SOURCE_OHMS = 10
 LOAD_STEP = {"w_p043": 20e-9, "w_p039": 20e-9, "w_p017": 20e-9, "w_0": 1e-6, "w_n097": 20e-9, "w_n318": 20e-9}
 
 RATIO_TAPS = ["w_p043", "w_p039", "w_p017", "w_n097"]
+
+# the two codes of each trim that the factor a step is fitted from, both trims at once
+TRIM_CODES = {"lo": 0, "hi": TOP}
+CODE_PINS = list(code_params(MID, MID))
 TRANSISTOR_NAMES = ["va_v", "idd_ua", "vdd_node"] + ["v_" + tap for tap in TAPS]
 
 
@@ -85,6 +90,12 @@ def transistor_deck(header, netlist, vdd):
     control.append(f"alter vsrc dc={vdd}")
 
     control += _sweeps(vdd, "transistor")
+
+    # both trims at their end codes, at 27 C
+    for name, code in TRIM_CODES.items():
+        params = code_params(code, code)
+        control += [f"alterparam {pin}={params[pin]}" for pin in CODE_PINS]
+        control += ["reset", f"option temp={TNOM}", f"alter vsrc dc={vdd}", "op", *_print_op(f"{name}_")]
     return "\n".join([
         "FARL transistors for the model fit",
         f".include {header}",
@@ -94,8 +105,10 @@ def transistor_deck(header, netlist, vdd):
         "",
         f"Vsrc src 0 {vdd}",
         f"Rsrc src vdd {SOURCE_OHMS}",
-        # en high and both trim codes at mid-scale (10000), tied to the supply
-        "Xdut vdd 0 " + " ".join(TAPS) + " vdd vdd 0 0 0 0 vdd 0 0 0 0 farl",
+        # en high; the code pins follow vdd or vss through a source of gain 1 or 0, mid-scale first
+        ".param " + " ".join(f"{pin}={bit}" for pin, bit in code_params(MID, MID).items()),
+        "Xdut vdd 0 " + " ".join(TAPS) + " vdd " + " ".join(CODE_PINS) + " farl",
+        *(f"E{pin} {pin} 0 vdd 0 {{{pin}}}" for pin in CODE_PINS),
         *tapload,
         *loads,
         "",
@@ -115,7 +128,8 @@ def model_deck(osdi, params, card, vdd, corner_temp):
         "",
         f"Vsrc src 0 {vdd}",
         f"Rsrc src vdd {SOURCE_OHMS}",
-        "Nmodel vdd 0 " + " ".join(TAPS) + f" {card}",
+        # en high and both trim codes at mid-scale (10000), tied to the supply
+        "Nmodel vdd 0 " + " ".join(TAPS) + f" vdd vdd 0 0 0 0 vdd 0 0 0 0 {card}",
         "",
         ".control", *control, ".endc", ".end", ""])
 
@@ -194,6 +208,14 @@ def fit_parameters(values, sweep_temp, sweep):
     gdd = (values["up_idd_ua"] - values["down_idd_ua"]) * 1e-6 / dvdd
     params["idd0"] = values["idd_ua"] * 1e-6 - gdd * (values["vdd_node"] - VNOM)
     params["gdd"] = gdd
+
+    # trim factor a code step, from the end codes; both trims are linear in the code
+    steps = TRIM_CODES["hi"] - TRIM_CODES["lo"]
+    spans = {name: values[f"{name}_v_w_0"] - values[f"{name}_v_w_n318"] for name in TRIM_CODES}
+    params["ks"] = (spans["hi"] - spans["lo"]) / steps / span
+    params["kv"] = (values["hi_v_w_0"] - values["lo_v_w_0"]) / steps / nominal["w_0"]
+    if not (params["ks"] > 0 and params["kv"] > 0):
+        raise BenchError("a trim code step does not raise its figure")
     return params
 
 
@@ -250,10 +272,11 @@ def compile_model(folder, source=SOURCE):
 def simulate_transistors(folder, header, netlist, vdd):
     log = run_ngspice(folder, "transistors.sp", transistor_deck(header, netlist, vdd))
     names = list(TRANSISTOR_NAMES) + [f"load_{tap}" for tap in TAPS]
-    names += [f"{step}_{name}" for step in ("up", "down") for name in TRANSISTOR_NAMES]
+    names += [f"{step}_{name}" for step in ("up", "down", *TRIM_CODES) for name in TRANSISTOR_NAMES]
     values = read_log(log, names)
-    running_state({"va_v": values["va_v"], "idd_ua": values["idd_ua"],
-                   "span_mv": (values["v_w_0"] - values["v_w_n318"]) * 1e3})
+    for prefix in ("", *(f"{name}_" for name in TRIM_CODES)):
+        running_state({"va_v": values[f"{prefix}va_v"], "idd_ua": values[f"{prefix}idd_ua"],
+                       "span_mv": (values[f"{prefix}v_w_0"] - values[f"{prefix}v_w_n318"]) * 1e3})
 
     transistor = {}
     for point in supply_points(vdd):

@@ -145,3 +145,50 @@ def test_short_sweep_fails(tmp_path):
     path.write_text("\n".join(rows) + "\n")
     with pytest.raises(bench.BenchError):
         bench.read_sweep(path)
+
+
+# en and the trim codes
+
+def run_pins(folder, params, pins):
+    """The compiled model at 27 C and 1.8 V with its en and code pins tied as given."""
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = bench.compile_model(folder)
+    card = folder / "farl_model_tt.inc"
+    card.write_text(bench.parameter_card("tt", params))
+    deck = "\n".join([
+        "FARL model pins",
+        f".include {card}",
+        "Vsrc vdd 0 1.8",
+        "Nmodel vdd 0 " + " ".join(bench.TAPS) + " " + " ".join(pins) + " farl_tt",
+        ".control", "set num_threads=1", "set numdgt=10", f"pre_osdi {osdi}", "op",
+        "let span = v(w_0) - v(w_n318)", "print span", "print v(w_0)", "let idd = -i(vsrc)", "print idd",
+        ".endc", ".end", ""])
+    log = bench.run_ngspice(folder, "pins.sp", deck)
+    text = log.read_text()
+    found = {}
+    for name, key in (("span", "span"), ("v0", "v(w_0)"), ("idd", "idd")):
+        line = [each for each in text.splitlines() if each.strip().startswith(f"{key} =")]
+        assert len(line) == 1, f"no single {key} in {log}"
+        found[name] = float(line[0].split("=")[1])
+    return found
+
+
+def code_pins(en, span_code, v0_code):
+    bits = [(span_code >> b) & 1 for b in reversed(range(5))] + [(v0_code >> b) & 1 for b in reversed(range(5))]
+    return ["vdd" if en else "0"] + ["vdd" if bit else "0" for bit in bits]
+
+
+@pytest.mark.parametrize("span_code, v0_code", [(16, 16), (0, 31), (31, 0)])
+def test_codes_scale_span_and_v0(tools, tmp_path, span_code, v0_code):
+    params = {"s0": 0.4, "v00": 0.9, "ks": 0.003, "kv": 0.002, "idd0": 70e-6}
+    found = run_pins(tmp_path, params, code_pins(True, span_code, v0_code))
+    assert found["span"] == pytest.approx(0.4 * (1 + 0.003 * (span_code - 16)), rel=1e-6)
+    assert found["v0"] == pytest.approx(0.9 * (1 + 0.002 * (v0_code - 16)), rel=1e-6)
+    assert found["idd"] == pytest.approx(70e-6, rel=1e-6)
+
+
+def test_en_low_draws_nothing_and_drops_the_taps(tools, tmp_path):
+    params = {"s0": 0.4, "v00": 0.9, "ks": 0.003, "kv": 0.002, "idd0": 70e-6}
+    found = run_pins(tmp_path, params, code_pins(False, 31, 31))
+    assert abs(found["idd"]) < 1e-12
+    assert abs(found["v0"]) < 1e-9 and abs(found["span"]) < 1e-9
