@@ -322,13 +322,15 @@ voltage source behind its own output resistance:
 
     v_tap = V0(T, vdd) + r_tap x span(T, vdd)
 
-    span(T, vdd) = s0 (1 + a dT + b dT^2)(1 + p (vdd - 1.8))
+    span(T, vdd) = s0 (1 + a dT + b dT^2)(1 + p (vdd - 1.8))(1 + ks (span_code - 16))
 
-    V0(T, vdd) = v00 (1 + v0a dT + v0b dT^2)(1 + v0p (vdd - 1.8))
+    V0(T, vdd) = v00 (1 + v0a dT + v0b dT^2)(1 + v0p (vdd - 1.8))(1 + kv (v0_code - 16))
 
-with dT = T - 27 C. The supply draws idd0 + gdd (vdd - 1.8). The model holds
-no noise, no dynamics and no start-up, and is valid only inside the operating
-conditions above.
+with dT = T - 27 C. The supply draws idd0 + gdd (vdd - 1.8). The en and code
+pins are inputs that draw no current and read high above half the supply.
+With en low every tap goes to vss and the model draws no supply current. The
+model holds no noise, no dynamics and no start-up, and is valid only inside
+the operating conditions above.
 
 The model testbench (``python3 -m farl.model_bench``, the command bench model
 of ``signoff/farl.toml``) makes the parameters at each corner from the
@@ -336,6 +338,8 @@ extracted core. It sweeps -20 to 85 C in 7.5 C steps at 1.62 V, 1.98 V and the
 corner's own supply, fits s0, a, b (and v00, v0a, v0b) through -20, 32.5 and
 85 C, takes r_tap at 27 C, p and v0p from 10 mV supply steps, and each output
 resistance from a small load current (20 nA on the ladder taps, 1 uA on w_0).
+ks and kv, the relative change a code step, come from both trims at codes 0
+and 31 at 27 C; the DACs are linear in the code (see Trim and enable).
 It then runs the compiled model in ngspice at the same 36 other points (12
 temperatures at three supplies) and prints the model's worst span error, the
 gap between the model's and the transistors' box drift, the model's worst tap
@@ -379,7 +383,8 @@ equal the ones just fitted. To use the model in ngspice:
 
     * in the deck
     .include model/farl_model_tt.inc
-    Nref vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 farl_tt
+    * en high, both codes at mid-scale (10000)
+    Nref vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 vdd vdd 0 0 0 0 vdd 0 0 0 0 farl_tt
 
     * in .control, before the first analysis
     pre_osdi farl_model.osdi
