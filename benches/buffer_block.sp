@@ -18,7 +18,7 @@ Ipg pg 0 dc 0.68u
 Vreference reference 0 dc 0.9
 Rreference reference inp 100k
 
-XBUF vdd_buffer 0 inp out fb pg farl_buffer
+XBUF vdd_buffer 0 inp out fb pg vdd farl_buffer
 
 * loop-gain probe, voltage run (Vinj) then current run (Iinj)
 Vinj fb out dc 0 ac 1

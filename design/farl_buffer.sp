@@ -1,5 +1,5 @@
 * farl_buffer: V0 buffer, two-stage amplifier with cascode compensation, wired as a follower one level up
-.subckt farl_buffer vdd vss inp out fb pg
+.subckt farl_buffer vdd vss inp out fb pg en
 
 * bias, three core units from pg (0.68 uA each, the core's pfet_01v8_lvt w=8 l=20), 2 uA
 XMB1 nbias pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -96,6 +96,13 @@ XCC xa out sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 * It damps the inner loop (Cc, cascode, first, M6), which rang near 40 MHz and left 5 dB of gain
 * margin, now about 12 dB. It also holds first to vdd against the 15 fF it has to ground.
 XCF first vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+
+* first to vdd with en low
+* With pg at vdd nothing else drives first, which then sits wherever the leakage of M3 and MC1
+* puts it (0.23 V under vdd at ss_cold, 16 mV at ff_hot), so M6 is held at VSG 0 instead. Off with
+* en high, it leaks about 1 pA into first at ff_hot. On, at least 0.52 uA/um at VSG 1.2 V (table
+* pfet_01v8 ss L=1 VDS=0.2), against the nanoamps that MC1 can pull.
+XEN first en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire loads, drop once drawn
 CW1 nbias vss 5f
