@@ -40,7 +40,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE_TAIL = re.compile(rf"(?:[ \t]+\w+=[ \t]*{NUMBER})*[ \t\r]*")
 
 SCALES = {"drift": "temp-sweep", "startup": "time", "stab": "frequency", "psrr": "frequency", "noise": "frequency",
-          "step": "time", "kick": "time"}
+          "step": "time", "kick": "time", "enable": "time"}
 
 # supply rejection at high frequency
 HF_BAND = (1e5, 1e7)
@@ -48,6 +48,10 @@ HF_BAND = (1e5, 1e7)
 # steps and kicks: each phase runs from an edge to the next, settled over its last stretch
 SETTLE_FRACTION = 1e-3
 PHASE_WINDOW = {"step": 2e-6, "kick": 0.5e-6}
+
+# enable: the supply current with en low must be flat to 10 % and 1 pA
+OFF_FLAT = 0.1
+OFF_FLOOR = 1e-12
 
 
 # run.log
@@ -445,10 +449,10 @@ def snr_db(span_v, rms_v):
 
 # supply steps and kicks
 
-def phase_settling(t, taps, edges, phase, window):
+def phase_settling(t, taps, edges, phase, window, band_fraction=SETTLE_FRACTION):
     """Each edge starts a phase of the given length. In each, every tap's final value is its mean
     over the phase's last window, which must be flat within a quarter of the band, and the band is
-    SETTLE_FRACTION of the final span there.
+    band_fraction of the final span there.
     Returns, per phase, the largest span excursion from its final value, each tap's settling time
     (its last exit from the band, from the edge) and each tap's peak excursion, all in volts and
     seconds."""
@@ -480,7 +484,7 @@ def phase_settling(t, taps, edges, phase, window):
         span_final = final["w_0"][0] - final["w_n318"][0]
         if not span_final > 0:
             raise MeasureError(f"the span after the edge at {edge * 1e6:g} us is not positive")
-        band = SETTLE_FRACTION * span_final
+        band = band_fraction * span_final
 
         settle = {}
         peak = {}
@@ -535,6 +539,67 @@ def _kick(folder):
         figures[f"kick_peak_{tap[2:]}_mv"] = worst([p["peak"][tap] for p in phases])[1] * 1e3
         figures[f"kick_settle_{tap[2:]}_ns"] = max(p["settle"][tap] for p in phases) * 1e9
     return figures
+
+
+# enable
+
+def enable_edge(t, en, supply):
+    """Time at which en first rises through half the supply, interpolated. en must start low and
+    stay high from then on."""
+    t, (en, supply) = _increasing_time(t, en, supply)
+    gap = en - supply / 2
+    if gap[0] > 0:
+        raise MeasureError("en starts above half the supply, so there is no phase with en low")
+    high = np.nonzero(gap > 0)[0]
+    if not high.size:
+        raise MeasureError("en never rises through half the supply")
+    first = high[0]
+    if not np.all(gap[first:] > 0):
+        raise MeasureError("en falls back under half the supply after its edge")
+    fraction = gap[first - 1] / (gap[first - 1] - gap[first])
+    return t[first - 1] + fraction * (t[first] - t[first - 1])
+
+
+def enable_settling(t, taps, edge):
+    """(time from the edge until the last tap stays within SETTLE_BAND of the final span of its
+    own final value, that tap, the final span), from one phase that runs to the end of the run."""
+    phase = phase_settling(t, taps, [edge], t[-1] - edge, FINAL_WINDOW, band_fraction=SETTLE_BAND)[0]
+    tap, settle = max(phase["settle"].items(), key=lambda item: item[1])
+    return settle, tap, phase["span"]
+
+
+def _enable(folder):
+    values = read_log(folder / "run.log", ["off_supply_ua", "off_from_us", "off_to_us"])
+    table, time = _table(folder, "enable")
+    supply = column(table, "vsupply")
+    edge = enable_edge(time, column(table, "en"), supply)
+
+    # en low: the window lies before the edge, and the supply current is flat over it
+    start, end = values["off_from_us"] * 1e-6, values["off_to_us"] * 1e-6
+    if not time[0] <= start < end <= edge:
+        raise MeasureError(f"the supply current's window ({start * 1e6:g} to {end * 1e6:g} us) is not "
+                           f"inside the phase with en low (up to {edge * 1e6:.4g} us)")
+    if values["off_supply_ua"] < 0:
+        raise MeasureError(f"the supply current with en low is {values['off_supply_ua']:g} uA, negative")
+    off = (time >= start) & (time <= end)
+    if off.sum() < 10:
+        raise MeasureError(f"the window with en low holds {off.sum()} points")
+    current = column(table, "idd")[off]
+    if np.ptp(current) > OFF_FLAT * abs(current.mean()) + OFF_FLOOR:
+        raise MeasureError(f"the supply current moves {np.ptp(current) * 1e9:.4g} nA in the window with en low, "
+                           f"so the circuit has not settled there")
+    highest_tap = max(column(table, tap)[off].max() for tap in TAPS)
+    pg_below = (supply[off] - column(table, "pg")[off]).max()
+
+    # en high: settled taps, and the core in its running state at the end
+    taps = {tap: column(table, tap) for tap in TAPS}
+    settle, last_tap, span = enable_settling(time, taps, edge)
+    running_state({"va_v": settled(time, column(table, "va"))[0],
+                   "idd_ua": settled(time, column(table, "idd"))[0] * 1e6,
+                   "span_mv": span * 1e3})
+    print(f"note: the last tap to settle is {last_tap}", file=sys.stderr)
+    return {"idd_off_ua": values["off_supply_ua"], "en_start_us": settle * 1e6, "off_tap_mv": highest_tap * 1e3,
+            "off_pg_mv": pg_below * 1e3, "en_span_mv": span * 1e3}
 
 
 # command line
@@ -637,7 +702,7 @@ def _noise(folder):
 
 
 KINDS = {"taps": _taps, "drift": _drift, "startup": _startup, "stab": _stab, "psrr": _psrr, "noise": _noise,
-         "step": _step, "kick": _kick}
+         "step": _step, "kick": _kick, "enable": _enable}
 
 # Notes go to stderr and hold no '=', because signoff reads every "name = number" line of a post
 # script's output as a figure.
