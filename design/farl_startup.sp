@@ -34,9 +34,12 @@ XMS6 sx d2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 * kick, a few uA at most: enough to beat the amplifier in the low-current state, where its
 * bias is halved, and weak enough that the amplifier wins in any high-current state
 XMS3 pg sx ks vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* en in series with the kick, w=1 l=1: in triode under the l=20 kick it drops millivolts
+* en in series with the kick
+* In triode at 29 uA/um (table nfet_01v8 ss L=1 VDS=0.2 at VGS 1.2 V), it drops 24 to 40 mV under
+* the kick's 5.7 to 9 uA over the corners, which takes only a few percent off the kick.
 XMSE ks en vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* sx held low with en low; l=1 so that its off leakage stays far under MS7's current
+* sx held low with en low, against leakage alone once MS7 and XPI are off; l=1 so that its off
+* leakage, a few pA at ff_hot, stays far under MS7's current
 XMSX sx en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * estimated wire loads, drop once drawn
