@@ -90,17 +90,17 @@ Operating conditions
      - tt (27 C, 1.8 V), ss_cold (slow, -20 C, 1.62 V, high resistors),
        ff_hot (fast, 85 C, 1.98 V, low resistors)
 
-At typical the settled taps are 0.9565, 0.9515, 0.9241, 0.9017, 0.7798 and
-0.4985 V (function bench at tt, in the run named under Results). The supply
-current, the V0 buffer included, is 66.1 uA at tt, 59.1 uA at ss_cold and
-74.8 uA at ff_hot. The span is 403.2 mV at tt, 0.8 % above 400 mV, because
+At typical the settled taps are 0.9567, 0.9517, 0.9243, 0.9019, 0.7800 and
+0.4988 V (function bench at tt, in the run named under Results). The supply
+current, the V0 buffer included, is 71.8 uA at tt, 64.3 uA at ss_cold and
+81.2 uA at ff_hot. The span is 403.2 mV at tt, 0.8 % above 400 mV, because
 whole units can't centre it without moving the drift.
 
 Results
 -------
 
-The table below comes from ``.ci/run`` on a clean clone of commit 582eae6, with
-an empty HOME, on 2026-12-22. It lists every row of ``signoff/farl.toml`` and
+The table below comes from ``.ci/run`` on a clean clone of commit efcae0e, with
+an empty HOME, on 2026-12-23. It lists every row of ``signoff/farl.toml`` and
 ``signoff/farl_core.toml``, with the limit, the worst value (or the range, for
 two-sided and 3-sigma rows) and its corner. Mismatch rows are the mean plus or
 minus 3 sigma of 30 fixed-seed samples at tt, ss_cold and ff_hot.
@@ -139,7 +139,7 @@ The layout and its matching are described in the layout document.
 Curves
 ------
 
-All plots come from ``python3 -m farl.plots build/signoff/farl``, run in the
+All plots come from ``python3 -m farl.plots build/signoff/farl LABEL``, run in the
 clean clone of the CI run named under Results.
 
 .. image:: plot_span_temp.png
@@ -158,7 +158,7 @@ and the dots the function testbench's nominal run.
 
 Span after the supply ramp starts, for 10 and 100 us ramps at -20 and 85 C.
 The taps are not valid during the ramp, and every tap is within 1 % of span
-of its final value by 17.4 us after the supply reaches 1.62 V in the worst
+of its final value by 17.3 us after the supply reaches 1.62 V in the worst
 case (the startup row). Before the core starts, the ladder has no sink and
 every tap floats up to about 0.15 V below vdd. When the core starts, the kick
 can hold pg low for about 2 us after va passes its release point, every
@@ -244,8 +244,8 @@ come from the CI run named under Results.
      - at most 8 mV
    * - the same
      - last tap within 0.1 % of span (step_settle)
-     - 3.26 us
-     - 4.56 us
+     - 3.23 us
+     - 4.55 us
      - 0.05 us
      - at most 2 us, open
    * - 2.5 V step through 20 fF into every tap
@@ -322,13 +322,15 @@ voltage source behind its own output resistance:
 
     v_tap = V0(T, vdd) + r_tap x span(T, vdd)
 
-    span(T, vdd) = s0 (1 + a dT + b dT^2)(1 + p (vdd - 1.8))
+    span(T, vdd) = s0 (1 + a dT + b dT^2)(1 + p (vdd - 1.8))(1 + ks (span_code - 16))
 
-    V0(T, vdd) = v00 (1 + v0a dT + v0b dT^2)(1 + v0p (vdd - 1.8))
+    V0(T, vdd) = v00 (1 + v0a dT + v0b dT^2)(1 + v0p (vdd - 1.8))(1 + kv (v0_code - 16))
 
-with dT = T - 27 C. The supply draws idd0 + gdd (vdd - 1.8). The model holds
-no noise, no dynamics and no start-up, and is valid only inside the operating
-conditions above.
+with dT = T - 27 C. The supply draws idd0 + gdd (vdd - 1.8). The en and code
+pins are inputs that draw no current and read high above half the supply.
+With en low every tap goes to vss and the model draws no supply current. The
+model holds no noise, no dynamics and no start-up, and is valid only inside
+the operating conditions above.
 
 The model testbench (``python3 -m farl.model_bench``, the command bench model
 of ``signoff/farl.toml``) makes the parameters at each corner from the
@@ -336,6 +338,8 @@ extracted core. It sweeps -20 to 85 C in 7.5 C steps at 1.62 V, 1.98 V and the
 corner's own supply, fits s0, a, b (and v00, v0a, v0b) through -20, 32.5 and
 85 C, takes r_tap at 27 C, p and v0p from 10 mV supply steps, and each output
 resistance from a small load current (20 nA on the ladder taps, 1 uA on w_0).
+ks and kv, the relative change a code step, come from both trims at codes 0
+and 31 at 27 C; the DACs are linear in the code (see Trim and enable).
 It then runs the compiled model in ngspice at the same 36 other points (12
 temperatures at three supplies) and prints the model's worst span error, the
 gap between the model's and the transistors' box drift, the model's worst tap
@@ -379,7 +383,8 @@ equal the ones just fitted. To use the model in ngspice:
 
     * in the deck
     .include model/farl_model_tt.inc
-    Nref vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 farl_tt
+    * en high, both codes at mid-scale (10000)
+    Nref vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 vdd vdd 0 0 0 0 vdd 0 0 0 0 farl_tt
 
     * in .control, before the first analysis
     pre_osdi farl_model.osdi
