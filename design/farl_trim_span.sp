@@ -1,65 +1,108 @@
-* farl_trim_span: 5-bit span trim, (2 code - 32) steps of I/16 into nd
+* farl_trim_span: 5-bit span trim, (2 code - 32) units of 2.3 nA into nd
 .subckt farl_trim_span vdd vss pg out b4 b3 b2 b1 b0
 
-* M-2M ladder on pg, I = 92 nA in all
-* Every body is on vdd. The division is exact only while all devices share one gate and one body.
-XL4A vdd pg n4 vdd farl_trim_span_unit
-XL4B n4 pg d4 vdd farl_trim_span_unit
-XS4 vdd pg a3 vdd farl_trim_span_unit
-XL3A a3 pg n3 vdd farl_trim_span_unit
-XL3B n3 pg d3 vdd farl_trim_span_unit
-XS3 a3 pg a2 vdd farl_trim_span_unit
-XL2A a2 pg n2 vdd farl_trim_span_unit
-XL2B n2 pg d2 vdd farl_trim_span_unit
-XS2 a2 pg a1 vdd farl_trim_span_unit
-XL1A a1 pg n1 vdd farl_trim_span_unit
-XL1B n1 pg d1 vdd farl_trim_span_unit
-XS1 a1 pg a0 vdd farl_trim_span_unit
-XL0A a0 pg n0 vdd farl_trim_span_unit
-XL0B n0 pg d0 vdd farl_trim_span_unit
+* feed from pg into a diode of 20 units, so each unit carries 1/20 of it
+* One small pfet is all the DAC hangs on pg, so the core loop keeps its speed and no DAC
+* charge reaches pg when en rises.
+* 46 nA, table pfet_01v8_lvt tt L=20 VDS=0.6
+XF g pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.525 l=20 ad=0.152 as=0.152 pd=1.63 ps=1.63
+XD1 g g vss vss farl_trim_span_unit
+XD2 g g vss vss farl_trim_span_unit
+XD3 g g vss vss farl_trim_span_unit
+XD4 g g vss vss farl_trim_span_unit
+XD5 g g vss vss farl_trim_span_unit
+XD6 g g vss vss farl_trim_span_unit
+XD7 g g vss vss farl_trim_span_unit
+XD8 g g vss vss farl_trim_span_unit
+XD9 g g vss vss farl_trim_span_unit
+XD10 g g vss vss farl_trim_span_unit
+XD11 g g vss vss farl_trim_span_unit
+XD12 g g vss vss farl_trim_span_unit
+XD13 g g vss vss farl_trim_span_unit
+XD14 g g vss vss farl_trim_span_unit
+XD15 g g vss vss farl_trim_span_unit
+XD16 g g vss vss farl_trim_span_unit
+XD17 g g vss vss farl_trim_span_unit
+XD18 g g vss vss farl_trim_span_unit
+XD19 g g vss vss farl_trim_span_unit
+XD20 g g vss vss farl_trim_span_unit
 
-* termination, I/32, always to the complement
-XLTA a0 pg nt vdd farl_trim_span_unit
-XLTB nt pg cmp vdd farl_trim_span_unit
+* binary-weighted units on g: 16, 8, 4, 2 and 1 for the bits, one more always to out
+XU4_1 d4 g vss vss farl_trim_span_unit
+XU4_2 d4 g vss vss farl_trim_span_unit
+XU4_3 d4 g vss vss farl_trim_span_unit
+XU4_4 d4 g vss vss farl_trim_span_unit
+XU4_5 d4 g vss vss farl_trim_span_unit
+XU4_6 d4 g vss vss farl_trim_span_unit
+XU4_7 d4 g vss vss farl_trim_span_unit
+XU4_8 d4 g vss vss farl_trim_span_unit
+XU4_9 d4 g vss vss farl_trim_span_unit
+XU4_10 d4 g vss vss farl_trim_span_unit
+XU4_11 d4 g vss vss farl_trim_span_unit
+XU4_12 d4 g vss vss farl_trim_span_unit
+XU4_13 d4 g vss vss farl_trim_span_unit
+XU4_14 d4 g vss vss farl_trim_span_unit
+XU4_15 d4 g vss vss farl_trim_span_unit
+XU4_16 d4 g vss vss farl_trim_span_unit
+XU3_1 d3 g vss vss farl_trim_span_unit
+XU3_2 d3 g vss vss farl_trim_span_unit
+XU3_3 d3 g vss vss farl_trim_span_unit
+XU3_4 d3 g vss vss farl_trim_span_unit
+XU3_5 d3 g vss vss farl_trim_span_unit
+XU3_6 d3 g vss vss farl_trim_span_unit
+XU3_7 d3 g vss vss farl_trim_span_unit
+XU3_8 d3 g vss vss farl_trim_span_unit
+XU2_1 d2 g vss vss farl_trim_span_unit
+XU2_2 d2 g vss vss farl_trim_span_unit
+XU2_3 d2 g vss vss farl_trim_span_unit
+XU2_4 d2 g vss vss farl_trim_span_unit
+XU1_1 d1 g vss vss farl_trim_span_unit
+XU1_2 d1 g vss vss farl_trim_span_unit
+XU0_1 d0 g vss vss farl_trim_span_unit
+XUX dx g vss vss farl_trim_span_unit
 
-* steering
-XW4 vdd vss d4 out cmp b4 farl_trim_span_steer
-XW3 vdd vss d3 out cmp b3 farl_trim_span_steer
-XW2 vdd vss d2 out cmp b2 farl_trim_span_steer
-XW1 vdd vss d1 out cmp b1 farl_trim_span_steer
-XW0 vdd vss d0 out cmp b0 farl_trim_span_steer
+* steering: a bit high sends its units to the complement, low to out
+* The switches' gates swing to vc, so the on switch is a cascode that holds its units' drains
+* at one level whichever way the bit goes. Each switch is as wide as its units are many, so
+* every group's drains sit at the same level too.
+XG4 vc vss b4 bb4 bc4 farl_trim_span_drive
+XSO4 out bb4 d4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=1 ad=1.949 as=1.949 pd=14.02 ps=14.02
+XSC4 cmp bc4 d4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=1 ad=1.949 as=1.949 pd=14.02 ps=14.02
+XG3 vc vss b3 bb3 bc3 farl_trim_span_drive
+XSO3 out bb3 d3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=1 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XSC3 cmp bc3 d3 vss sky130_fd_pr__nfet_01v8 w=3.36 l=1 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XG2 vc vss b2 bb2 bc2 farl_trim_span_drive
+XSO2 out bb2 d2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XSC2 cmp bc2 d2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=1 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XG1 vc vss b1 bb1 bc1 farl_trim_span_drive
+XSO1 out bb1 d1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSC1 cmp bc1 d1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XG0 vc vss b0 bb0 bc0 farl_trim_span_drive
+XSO0 out bb0 d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSC0 cmp bc0 d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSX out vc dx vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* complement diode and its mirror, 3 to 92 nA
-XNC cmp cmp vss vss farl_trim_span_nstring
-XNM out cmp vss vss farl_trim_span_nstring
+* vc, two stacked diodes near 1 V fed from pg, off with en low
+XPV vc pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNV1 vc vc nv vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNV2 nv nv vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* complement diode and its mirror into nd, 0 to 71 nA
+* l=20 so that the mirror's drain, 0.3 to 0.5 V under the diode's, moves it by little;
+* VSG 0.54 V at tt and 0.71 V at ss at 11 nA/um (table pfet_01v8_lvt L=20 VDS=0.6)
+XPC cmp cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPM out cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends farl_trim_span
 
-* Four devices in series, because a single l=20 device splits the MSB 1 % off and makes the step
-* into mid-scale 30 % large. 0.084 uA/um at the L=20 equivalent, gm/ID 7.2, table pfet_01v8_lvt tt
-* L=20 VDS=0.6
-.subckt farl_trim_span_unit s g d b
-XM1 m1 g s b sky130_fd_pr__pfet_01v8_lvt w=4.34 l=20 ad=1.259 as=1.259 pd=9.26 ps=9.26
-XM2 m2 g m1 b sky130_fd_pr__pfet_01v8_lvt w=4.34 l=20 ad=1.259 as=1.259 pd=9.26 ps=9.26
-XM3 m3 g m2 b sky130_fd_pr__pfet_01v8_lvt w=4.34 l=20 ad=1.259 as=1.259 pd=9.26 ps=9.26
-XM4 d g m3 b sky130_fd_pr__pfet_01v8_lvt w=4.34 l=20 ad=1.259 as=1.259 pd=9.26 ps=9.26
+* 2.3 nA a unit, gm/ID 24, table nfet_01v8 tt L=8 VDS=0.6
+.subckt farl_trim_span_unit d g s b
+XM d g s b sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends farl_trim_span_unit
 
-* Four w=2 l=20 nfet_01v8 in series, so that the diode sits nearer nd and the mirror's drain moves
-* it by little. At most 0.18 uA/um at the L=20 equivalent, gm/ID 11, table nfet_01v8 tt L=20 VDS=0.6
-.subckt farl_trim_span_nstring d g s b
-XM1 d g m1 b sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2 m1 g m2 b sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM3 m2 g m3 b sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4 m3 g s b sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends farl_trim_span_nstring
-
-* A bit's two switches and the inverter for the one to out
-* The switch's source (d) sits one VSG above its grounded gate whichever way the bit goes, so the
-* leg's drain does not follow nd or cmp. Switches at most 0.11 uA/um, gm/ID 17, table pfet_01v8 tt
-* L=1 VDS=0.2. The inverter is static, l=0.5 for leakage.
-.subckt farl_trim_span_steer vdd vss d out cmp b
-XPI bb b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNI bb b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSO out bb d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSC cmp b d vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-.ends farl_trim_span_steer
+* a bit's switch drivers on the vc rail, static, l=0.5 for leakage
+.subckt farl_trim_span_drive vc vss b bb bc
+XP1 bb b vc vc sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XN1 bb b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XP2 bc bb vc vc sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XN2 bc bb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends farl_trim_span_drive
