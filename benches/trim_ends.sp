@@ -70,12 +70,12 @@ foreach extreme up down cross
   let {$extreme}_buf_first_casc_v = v(xdut.xbuf.first) - v(xdut.xbuf.xa)
   let {$extreme}_buf_mirror_casc_v = v(xdut.xbuf.mirror) - v(xdut.xbuf.xb)
   let {$extreme}_buf_err_mv = (v(w_0) - v(xdut.v0ref))*1e3
-  let {$extreme}_span_ladder_v = v(vdd) - v(xdut.xspan.d4)
-  let {$extreme}_v0_ladder_v = v(vdd) - v(xdut.xv0.d4)
+  let {$extreme}_span_unit_vds_v = v(xdut.xspan.d4)
+  let {$extreme}_v0_unit_vds_v = v(xdut.xv0.d4)
   print {$extreme}_src_room_v {$extreme}_snk_room_v
   print {$extreme}_buf_room_v {$extreme}_buf_tail_v
   print {$extreme}_buf_first_casc_v {$extreme}_buf_mirror_casc_v
-  print {$extreme}_buf_err_mv {$extreme}_span_ladder_v {$extreme}_v0_ladder_v
+  print {$extreme}_buf_err_mv {$extreme}_span_unit_vds_v {$extreme}_v0_unit_vds_v
 
   * each string's resistance, as in the dc bench
   alter Iend_top acmag = 1

@@ -310,8 +310,13 @@ Findings on the steps beyond the specification
        contradicted the stated step.
      - breaks the trim rows
      - The trim rows judge 0.5 % at 27 C and 1.8 V and 1 % at each corner.
-     - trim and trim_steps rows, with the trim DACs
-     - open, the trim DACs are not built yet
+       Span steps are at most 0.3 %, V0 steps at most 0.2 %, every step above
+       zero, and end-code rows give the range. The trim bench picks both codes
+       from the sample's mid-scale point and the known step at tt.
+     - trim bench (rows trim_span, trim_v0, trim_span_corner, trim_v0_corner,
+       30 samples at every corner); trim_steps bench (eight rows at tt)
+     - met, but for v0_hi: 15 steps of at most 0.2 % reach +3 % only if every
+       one is exactly 0.2 % (``signoff/pending``, trim record)
    * - DR17
      - The register's reset had no source, and en as a register bit would hold
        the taps at vss after the start-up ramp.
@@ -322,9 +327,12 @@ Findings on the steps beyond the specification
    * - DR18
      - With en low the start-up still kicks pg and pulls about 10 uA.
      - breaks idd_off
-     - The start-up is gated by en.
-     - idd_off and enable start, with the enable switches
-     - open, enable is not built yet
+     - The start-up is gated by en: an en nfet in series with the kick, the
+       always-on pfets on en_b, and sx held low with en low. The buffer's
+       output device is held off too (failure note 20).
+     - enable bench (rows idd_off and enable_start at every corner); the
+       ungated case on a scratch copy pulls 5.9 to 8.0 uA (enable record)
+     - met
    * - DR19
      - A kick row at 1000 ns would fail from the start, because the passive
        ladder (113 units against 1 pF taps) has a slow mode of about 220 ns.

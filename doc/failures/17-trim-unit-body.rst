@@ -28,3 +28,6 @@ that the ladder runs at the core's VSG, gm/ID 7.2, and not in weak inversion.
 strings of four nfets, and the unit widths are calibrated in simulation (see
 the trim record). Mid-scale is now 0.006 % (span) and 0.014 % (V0) under the
 circuit without DACs at tt.
+
+The pfet ladders were later replaced by binary-weighted NMOS units on a gate
+node of their own, because of their load on pg (failure note 19).

@@ -18,3 +18,6 @@ sign. A single longer device is not possible because the model ends at l=20.
 **Fix.** Every element is four l=20 devices in series. The span ladder's steps
 now run from 0.96 to 1.02 times their mean at tt (1.06 at ff_hot, into
 mid-scale), and the V0 ladder's from 0.93 to 1.03.
+
+The pfet ladders were later replaced by binary-weighted NMOS units on a gate
+node of their own, because of their load on pg (failure note 19).

@@ -26,7 +26,8 @@ Without the two DACs the enable bench gives 14.6, 14.4 and 14.6 us (scratch
 notrim_tt, notrim_ss_cold, notrim_ff_hot).
 
 **Fix.** Not in the enable switches, whose part of the start takes under 15 us
-at every corner. The DACs' inner nodes need a state with en low from which they
-recover quickly (held near their running level, or more current in the last
-legs), which is for the trim DACs to choose. enable_start stays open in
-``signoff/pending`` until then.
+at every corner, but in the trim DACs. They were rebuilt as NMOS units on a
+gate node of their own, fed from pg by one small pfet, so no ladder hangs on
+pg and nothing has to recharge through a few nA (failure note 19). The enable
+bench then gave 15.8 us at tt, 18.7 us at ss_cold and 14.6 us at ff_hot
+(commit bf435b2).
