@@ -72,6 +72,21 @@ The taps other than w_0 are points on the ladder, so they must drive gates only.
 A DC load of 20 nA on w_n318 moves it by 4 mV. Each tap was simulated with 1 pF
 of nfet_01v8 gates (two w=10 l=6.7 devices) as its load.
 
+The control pins are CMOS inputs that draw no current. They are static levels
+from the column processor, read high above half the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - function
+   * - en
+     - high runs the reference, low turns every branch off and pulls the taps to vss
+   * - span_b4 to span_b0
+     - span trim code, MSB first, mid-scale 10000
+   * - v0_b4 to v0_b0
+     - V0 trim code, MSB first, mid-scale 10000
+
 Operating conditions
 --------------------
 
@@ -90,16 +105,18 @@ Operating conditions
      - tt (27 C, 1.8 V), ss_cold (slow, -20 C, 1.62 V, high resistors),
        ff_hot (fast, 85 C, 1.98 V, low resistors)
 
-At typical the settled taps are 0.9567, 0.9517, 0.9243, 0.9019, 0.7800 and
-0.4988 V (function bench at tt, in the run named under Results). The supply
-current, the V0 buffer included, is 71.8 uA at tt, 64.3 uA at ss_cold and
-81.2 uA at ff_hot. The span is 403.2 mV at tt, 0.8 % above 400 mV, because
-whole units can't centre it without moving the drift.
+At typical, with both trim codes at mid-scale, the settled taps are 0.9568,
+0.9519, 0.9245, 0.9021, 0.7801 and 0.4987 V (function bench at tt, in the run
+named under Results). The supply current, the V0 buffer and the trim DACs
+included, is 72.3 uA at tt, 64.7 uA at ss_cold and 81.8 uA at ff_hot. The span
+is 403.3 mV at tt, 0.8 % above 400 mV, because whole units can't centre it
+without moving the drift. The span trim takes it to 400 mV (see Trim and
+enable).
 
 Results
 -------
 
-The table below comes from ``.ci/run`` on a clean clone of commit efcae0e, with
+The table below comes from ``.ci/run`` on a clean clone of commit 9ac8a9d, with
 an empty HOME, on 2026-12-23. It lists every row of ``signoff/farl.toml`` and
 ``signoff/farl_core.toml``, with the limit, the worst value (or the range, for
 two-sided and 3-sigma rows) and its corner. Mismatch rows are the mean plus or
@@ -158,7 +175,7 @@ and the dots the function testbench's nominal run.
 
 Span after the supply ramp starts, for 10 and 100 us ramps at -20 and 85 C.
 The taps are not valid during the ramp, and every tap is within 1 % of span
-of its final value by 17.3 us after the supply reaches 1.62 V in the worst
+of its final value by 24.9 us after the supply reaches 1.62 V in the worst
 case (the startup row). Before the core starts, the ladder has no sink and
 every tap floats up to about 0.15 V below vdd. When the core starts, the kick
 can hold pg low for about 2 us after va passes its release point, every
@@ -203,7 +220,7 @@ not the circuit, and the extracted core stays under 0.9 V there (failure note
 .. image:: plot_psrr_noise.png
 
 Rejection of the supply by the span, and the span's noise density. Rejection
-is 63 to 69 dB at DC and falls to its least, 24.8 to 27.6 dB, at 10 MHz (the
+is 69 to 79 dB at DC and falls to its least, 24.9 to 27.6 dB, at 10 MHz (the
 shaded band runs from 100 kHz to 10 MHz, the dotted line is the psrr_hf row's
 20 dB).
 
@@ -233,20 +250,20 @@ come from the CI run named under Results.
    * - ac on the supply, 100 kHz to 10 MHz
      - least span rejection (psrr_hf)
      - 27.5 dB
-     - 24.8 dB
+     - 24.9 dB
      - 27.6 dB
      - at least 20 dB
    * - 50 mV supply step up and down, 1 ns edges
      - largest span excursion (step_span)
-     - 1.68 mV
+     - 1.67 mV
      - 2.26 mV
-     - 1.59 mV
+     - 1.58 mV
      - at most 8 mV
    * - the same
      - last tap within 0.1 % of span (step_settle)
-     - 3.23 us
-     - 4.55 us
-     - 0.05 us
+     - 3.04 us
+     - 4.45 us
+     - 1.55 us
      - at most 2 us, open
    * - 2.5 V step through 20 fF into every tap
      - last tap within 0.1 % of span (kick_settle)
@@ -261,7 +278,8 @@ the span by about 2 mV for tens of ns. The buffer itself is back within 0.1 %
 of span in under 30 ns. What remains is a slow tail of the core current: after
 a step up, every tap and v0ref sit up to 1.3 mV low at ss_cold and come back
 with the core loop's time constant (about 2.4 us). The down step settles in
-under 0.11 us at every corner. The tail comes from the error amplifier's input
+under 0.11 us at every corner. The trim DACs' feed and switch rail add a
+little to pg, so the tail at ff_hot now reaches 1.55 us. The tail comes from the error amplifier's input
 pair, whose well is on vdd, and from pg's wiring capacitance to the
 substrate. The attempts to remove it are in the start-up and step tail record,
 and the row step_settle stays open.
@@ -314,6 +332,128 @@ falling kick, signed) and its settling time to 0.1 % of span:
 
 .. image:: plot_kick.png
 
+Trim and enable
+---------------
+
+Two 5-bit DACs trim the span and V0 once at test, with the codes on pins
+(span_b4 to span_b0 and v0_b4 to v0_b0). Each DAC adds a signed current beside
+one of the core's mirrors: the span DAC at the diode that sets the ladder's
+source and sink, so no tap ratio moves, and the V0 DAC into Rv0, so every tap
+moves with V0 while the span stays. The net current is (2 code - 32) units, so
+mid-scale (10000) adds nothing and each code step is a fixed fraction of the
+core current. Both DACs are binary-weighted NMOS units on a gate node of their
+own, fed from pg by one small pfet (trim record).
+
+The steps below come from the trim_steps testbench at tt in the CI run named
+under Results (every code of one DAC with the other at mid-scale, each step in
+% of the mid-scale value).
+
+.. list-table::
+   :header-rows: 1
+
+   * - trim
+     - step, smallest to largest
+     - code 00000
+     - code 11111
+     - project rows
+   * - span
+     - 0.268 to 0.274 %
+     - -4.32 %
+     - +4.03 %
+     - steps at most 0.3 %, ends beyond -4 and +4 %
+   * - V0
+     - 0.194 to 0.198 %
+     - -3.14 %
+     - +2.93 %, open
+     - steps at most 0.2 %, ends beyond -3 and +3 %
+
+Code 11111 is only 15 steps above mid-scale, so V0's upper end can reach +3 %
+with steps of at most 0.2 % only if every step is exactly 0.2 %. The row v0_hi
+stays open in ``signoff/pending`` (trim record). At ss_cold and ff_hot the steps
+are 13 % smaller and 11 % larger, because the DACs' feed is a narrow device
+and the core unit a wide one. The trimmed rows below include that.
+
+To trim a part, measure its span and V0 at 27 C and 1.8 V with both codes at
+mid-scale, then move each code by the rounded ratio of its error to its step.
+For example, a part that reads a span of 404.6 mV is 1.15 % high, which is
+4.2 steps of 0.270 %, so its span code is 16 - 4 = 12 (01100) and its span
+becomes about 400.2 mV. If it reads V0 = 894.0 mV, that is 0.67 % low, 3.4
+steps of 0.1956 %, so its V0 code is 16 + 3 = 19 (10011) and V0 becomes
+about 899.2 mV. The trim bench does exactly this for 30 mismatch samples at
+each process corner and judges the result there and at the corner's own
+temperature and supply.
+
+Trimmed figures, 3-sigma ranges of 30 mismatch samples at each process corner
+(trim testbench, CI run named under Results):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - span at 27 C, 1.8 V
+     - V0 at 27 C, 1.8 V
+     - span at the corner
+     - V0 at the corner
+   * - tt
+     - 398.9 to 401.2 mV
+     - 898.2 to 901.6 mV
+     - as at 27 C
+     - as at 27 C
+   * - ss_cold
+     - 399.2 to 401.7 mV
+     - 898.0 to 902.1 mV
+     - 398.4 to 402.0 mV
+     - 896.2 to 903.0 mV
+   * - ff_hot
+     - 398.3 to 401.5 mV
+     - 897.9 to 902.1 mV
+     - 396.9 to 401.1 mV
+     - 895.8 to 900.6 mV
+   * - project row
+     - 398 to 402 mV
+     - 895.5 to 904.5 mV
+     - 396 to 404 mV
+     - 891 to 909 mV
+
+Before trim the same 90 samples ranged from 395.2 to 409.2 mV (span) and 885.6
+to 915.6 mV (V0), lowest to highest. At the end codes the source, the sink and the buffer keep their
+room (trim_ends testbench): vdd - w_p043 is at least 0.636 V (ss_cold, both
+codes 11111), w_n318 at least 0.451 V (ff_hot, span 11111 with V0 00000,
+where the sink's cascodes were biased for 0.45 V) and vdd - w_0 at least
+0.692 V (ss_cold), while Isrc/Isink stays within 0.063 % of span.
+
+With en low, pg is held at vdd, which turns off every mirror, the error
+amplifier, the buffer's bias and both DACs. The buffer's output device is held
+off, w_0 is pulled to vss, and every tap follows through the ladder, which
+then carries no current. The start-up is gated too, so that it does not kick
+pg while va and its replica sit at vss. When en rises on a settled supply the
+start-up is released and starts the core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - supply current with en low (idd_off)
+     - en rising to every tap within 1 % of span (enable_start)
+   * - tt
+     - 0.45 nA
+     - 16.2 us
+   * - ss_cold
+     - 0.15 nA
+     - 19.6 us
+   * - ff_hot
+     - 50.5 nA
+     - 14.6 us
+   * - project row
+     - at most 1 uA
+     - at most 50 us
+
+The figures come from the enable testbench in the CI run named under Results:
+vdd settled from the start, en low for 50 us (idd_off is the mean from 30 to
+50 us), then en rising in 5 ns behind 1 kOhm. At ff_hot most of idd_off is the
+buffer's output device leaking at VSG 0 into the w_0 pull-down. The start-up
+on a supply ramp is unchanged by en, which is then tied high.
+
 Model
 -----
 
@@ -356,22 +496,22 @@ error at 27 C and the record's zero-crossing shift.
      - p (1/V)
    * - tt
      - model/farl_model_tt.inc
-     - 403.18
-     - -3.62e-6
-     - -5.39e-7
-     - -1.15e-3
+     - 403.32
+     - -2.71e-6
+     - -5.38e-7
+     - -4.50e-4
    * - ss_cold
      - model/farl_model_ss_cold.inc
-     - 403.58
-     - -5.83e-6
-     - -5.35e-7
-     - -1.48e-3
+     - 403.71
+     - -4.60e-6
+     - -5.37e-7
+     - -7.53e-4
    * - ff_hot
      - model/farl_model_ff_hot.inc
-     - 402.84
-     - -1.83e-6
-     - -5.41e-7
-     - -8.94e-4
+     - 403.00
+     - -1.04e-6
+     - -5.36e-7
+     - -2.29e-4
 
 The cards are written by ``make model`` into build/model/ and copied into
 model/ by ``make params``. The sign-off run checks that the committed cards
@@ -428,11 +568,12 @@ when a tap is missing, repeated, unknown or not a finite number.
 Sign-off
 --------
 
-The specification has no logic, so there is no logic testbench, OpenROAD flow
-or logic fault. In the CI run named under Results, ``signoff/farl_core.toml``
+The specification itself has no logic. The trim register that will hold the
+codes, with its testbench, flow and logic fault, comes with its own issue. In
+the CI run named under Results, ``signoff/farl_core.toml``
 ended SIGNOFF PASS and ``signoff/farl.toml`` SIGNOFF OPEN, because the project
-row step_settle misses and stands in ``signoff/pending``. Every other row of
-both configurations is met, and all three planted faults are caught. No
+rows step_settle and v0_hi miss and stand in ``signoff/pending``. Every other
+row of both configurations is met, and all three planted faults are caught. No
 release run was made, since a release needs nothing open.
 
 .. list-table::
@@ -443,8 +584,8 @@ release run was made, since a release needs nothing open.
      - not applicable
      - faults caught
    * - signoff/farl.toml
-     - lock, rebuilt (three model cards), spec (24 of 25 items, step_settle
-       open)
+     - lock, rebuilt (three model cards), spec (43 of 45 items, step_settle
+       and v0_hi open)
      - logic, liberty, arcs, reference (no Liberty, the rows judge the
        transistors and the model), goals (none bounded)
      - q2_open (spec:drift), w_p017_low (spec:model_tap)
@@ -453,8 +594,9 @@ release run was made, since a release needs nothing open.
      - lef, rebuilt, goals
      - ladder_unit_misstrapped (lvs)
 
-Two items stay in ``signoff/pending``. The row step_settle misses at tt and
-ss_cold (see In use). V0's spread under mismatch, about 7 mV sigma, misses the
+The rows step_settle (see In use) and v0_hi (see Trim and enable) stay in
+``signoff/pending``, and so does one listed miss of the start-up test with a
+planted offset, whose span ends 0.03 mV over 420 mV. V0's spread under mismatch, about 7 mV sigma, misses the
 3 mV we aimed at, while its row v0_mismatch is met. That spread comes from
 v0ref, the core current into Rv0, which follows the span, and the cascode
 compensated buffer adds 2.3 to 2.7 mV sigma of its own offset. The stretch row

@@ -149,18 +149,21 @@ it is M6, six pfet_01v8_lvt w=2 l=1 at VSG 0, which XNW then sinks from w_0
 (scratch detail_ff_hot). pg sat within 8.2 uV of the supply with en low at
 every corner.
 
-enable_start is missed at tt and ss_cold. The enable switches are not the
-cause: the same bench without the two trim DACs gives 14.6, 14.4 and 14.6 us
-(scratch notrim_tt, notrim_ss_cold, notrim_ff_hot). While en is low the DACs'
-inner ladder nodes float to levels set by leakage, and the drop of pg at the
-kick couples the deepest of them below ground (a0 of the V0 DAC at -0.25 V at
+These figures are from the trim DACs' first designs, pfet ladders on pg, and
+enable_start was missed at tt and ss_cold. The enable switches were not the
+cause: the same bench without the two trim DACs gave 14.6, 14.4 and 14.6 us
+(scratch notrim_tt, notrim_ss_cold, notrim_ff_hot). While en was low the DACs'
+inner ladder nodes floated to levels set by leakage, and the drop of pg at the
+kick coupled the deepest of them below ground (a0 of the V0 DAC at -0.25 V at
 tt and -0.29 V at ss_cold, scratch detail_tt and detail_ss_cold). They
-recharge at a few nA, and their gate charge flows into pg on the way, 94 nA
-10 us after en at tt (scratch dacpg_tt). The error amplifier holds that off
-only with va up to 2.4 mV above vb, so the core current and every tap run 1
-to 3 % of span low until about 120 us. At ff_hot the nodes rest near vdd and
-recover at once. Failure note 21 has the details, and enable_start is open in
-``signoff/pending``.
+recharged at a few nA, and their gate charge flowed into pg on the way, 94 nA
+10 us after en at tt (scratch dacpg_tt). The error amplifier held that off
+only with va up to 2.4 mV above vb, so the core current and every tap ran 1
+to 3 % of span low until about 120 us (failure note 21). With the DACs rebuilt
+as NMOS units on a gate of their own (failure note 19), the same bench gave
+15.8 us at tt, 18.7 us at ss_cold and 14.6 us at ff_hot, with idd_off 0.45 nA,
+0.15 nA and 50.5 nA (commit bf435b2). The datasheet gives the figures of the
+CI run.
 
 The existing rows on this branch:
 

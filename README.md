@@ -106,34 +106,45 @@ units with their dummies, 25 pnp, the MIM and 210 transistors).
 
 ## Results
 
-Main figures from `.ci/run` on a clean clone of commit efcae0e on 2026-12-23,
-with shared/ beside it. The datasheet (doc/datasheet.rst) lists every row of
-both configurations with its corner, source and run, the area, the model and
-the plots. "Extracted core" means the drawn farl_core, C-only extraction, with
-the start-up and buffer as schematic.
+Main figures from `.ci/run` on a clean clone of commit 9ac8a9d on 2026-12-23,
+with shared/ beside it, both trim codes at mid-scale unless a row trims. The
+datasheet (doc/datasheet.rst) lists every row of both configurations with its
+corner, source and run, the area, the model and the plots. "Extracted core"
+means the drawn farl_core, C-only extraction, with the start-up, buffer,
+enable switches and trim DACs as schematic.
 
 | row | limit | worst | corner | source |
 |---|---|---|---|---|
-| span, 3 sigma of 30 samples | 380 to 420 mV | 392.5 to 413.4 mV | ff_hot, ss_cold | extracted core |
+| span, 3 sigma of 30 samples | 380 to 420 mV | 392.8 to 413.4 mV | ff_hot, ss_cold | extracted core |
 | tap_err, 3 sigma of 30 samples | at most 0.5 % of span | 0.181 % | tt | extracted core |
-| drift, box method | at most 60 ppm/C | 20.7 ppm/C | ss_cold | extracted core |
-| psrr_dc | at least 45 dB | 63.2 dB | ss_cold | extracted core |
-| psrr_100k (stretch) | at least 30 dB | 39.9 dB | ss_cold | extracted core |
-| snr, 10 Hz to 1 MHz (estimate from .noise) | at least 60 dB | 67.9 dB | ss_cold | extracted core |
-| startup | at most 50 us | 17.3 us | ss_cold, 10 us ramp, 85 C | extracted core |
-| idd | at most 120 uA | 71.8 uA | tt | extracted core |
-| model_agree | at most 0.3 % | 0.0092 % | ss_cold | model against extracted core |
-| psrr_hf, 100 kHz to 10 MHz (project) | at least 20 dB | 24.8 dB | ss_cold | extracted core |
+| drift, box method | at most 60 ppm/C | 20.0 ppm/C | ss_cold | extracted core |
+| psrr_dc | at least 45 dB | 69.2 dB | ss_cold | extracted core |
+| psrr_100k (stretch) | at least 30 dB | 41.5 dB | ss_cold | extracted core |
+| snr, 10 Hz to 1 MHz (estimate from .noise) | at least 60 dB | 67.8 dB | ss_cold | extracted core |
+| startup | at most 50 us | 24.9 us | ss_cold, 10 us ramp, -20 C | extracted core |
+| idd | at most 120 uA | 72.3 uA | tt | extracted core |
+| model_agree | at most 0.3 % | 0.0100 % | ss_cold | model against extracted core |
+| psrr_hf, 100 kHz to 10 MHz (project) | at least 20 dB | 24.9 dB | ss_cold | extracted core |
 | step_span, 50 mV supply step (project) | at most 8 mV | 2.26 mV | ss_cold | extracted core |
-| step_settle, to 0.1 % of span (project) | at most 2 us | 4.55 us, missed | ss_cold | extracted core |
+| step_settle, to 0.1 % of span (project) | at most 2 us | 4.45 us, missed | ss_cold | extracted core |
 | kick_settle, 50 fC into every tap (project) | at most 2000 ns | 1175 ns | ss_cold | extracted core |
-| core_span, drawn core alone | 380 to 420 mV | 402.0 to 403.3 mV | ff_hot, ss_cold | extracted core |
+| trim_span, trimmed at 27 C and 1.8 V, 3 sigma (project) | 398 to 402 mV | 398.3 to 401.7 mV | ff_hot, ss_cold | extracted core |
+| trim_v0, the same (project) | 895.5 to 904.5 mV | 897.9 to 902.1 mV | ff_hot, ss_cold | extracted core |
+| trim_span_corner, at the corner's own temperature and supply (project) | 396 to 404 mV | 396.9 to 402.0 mV | ff_hot, ss_cold | extracted core |
+| trim_v0_corner, the same (project) | 891 to 909 mV | 895.8 to 903.0 mV | ff_hot, ss_cold | extracted core |
+| span steps and ends (project, tt) | steps at most 0.3 %, ends beyond -4 and +4 % | 0.268 to 0.274 %, -4.32 and +4.03 % | tt | extracted core |
+| V0 steps and ends (project, tt) | steps at most 0.2 %, ends beyond -3 and +3 % | 0.194 to 0.198 %, -3.14 and +2.93 % (v0_hi missed) | tt | extracted core |
+| idd_off, en low (project) | at most 1 uA | 0.051 uA | ff_hot | extracted core |
+| enable_start, en rising (project) | at most 50 us | 19.6 us | ss_cold | extracted core |
+| core_span, drawn core alone | 380 to 420 mV | 402.2 to 403.4 mV | ff_hot, ss_cold | extracted core |
 | area of farl_core | reported | 228,289 um2 | | layout |
 
 `signoff/farl_core.toml` ends SIGNOFF PASS. `signoff/farl.toml` ends SIGNOFF
-OPEN: every locked row is met, and the one failing row is the project row
-step_settle, which stays in `signoff/pending` after three recorded attempts
-(doc/failures/14-step-tail.rst). The three planted faults are caught.
+OPEN: every locked row is met, and the failing rows are the project rows
+step_settle (after three recorded attempts, doc/failures/14-step-tail.rst) and
+v0_hi (15 steps of at most 0.2 % reach +3 % only if every step is exactly
+0.2 %, doc/part5_trim_record.rst). Both stay in `signoff/pending`. The three
+planted faults are caught.
 
 ## Using it
 
@@ -149,8 +160,9 @@ copies the fitted model cards into model/ for committing, and `make plots`
 redraws the datasheet's plots from a run folder (`RUN=build/signoff/farl`).
 
 The whole of `.ci/run` (packages, pytest, the layout and `signoff run` on both
-configurations, with the model fit) took 7 min 48 s on 8 cores in the run above,
-and pytest passed 139 tests.
+configurations, with the model fit) took 29 min 25 s on 8 cores in the run
+above, while other simulations shared the machine, and pytest passed 182 tests
+with one listed miss (xfail).
 
 The project needs the sign-off command `signoff` (`signoff help`), ngspice 45,
 OpenVAF, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. Only a
