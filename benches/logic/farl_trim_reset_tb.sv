@@ -130,8 +130,8 @@ module farl_trim_reset_tb;
 
         // a loaded code gives way to reset in the middle of a word
         step = "load before reset";
-        load_codes(5'b01011, 5'b11010);
-        check_codes(5'b01011, 5'b11010);
+        load_codes(5'b01101, 5'b11000);
+        check_codes(5'b01101, 5'b11000);
 
         step = "rst_n while shifting";
         shift_word(10'b10110_00101);
