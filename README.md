@@ -62,6 +62,11 @@ copy of the sink's diode feeds, so that ratio is two pairs of identical strings
 | farl_trim_v0 | vdd vss pg out b4..b0 | 5-bit V0 trim, the same into v0ref |
 | farl_enable | vdd vss en en_b pg w_0 | en_b inverter, pg to vdd and w_0 to vss with en low |
 
+The trim codes come from a register of their own, `rtl/farl_trim.sv`, which the
+column processor loads over a serial port (trim_clk, trim_data, trim_load) and
+which rst_n puts at mid-scale. It is hardened apart from the macro, and
+`python3 -m farl.logic_bench` runs its testbenches (doc/part6_register_record.rst).
+
 The core unit is a pfet_01v8_lvt w=8 l=20 on pg, 0.68 uA at typical. Every
 mirror ratio in the design is a count of units. The gm/ID tables behind the
 sizes are in `design/gmid/`, swept by `farl/gmid.py`.
@@ -153,8 +158,8 @@ configurations, with the model fit) took 7 min 48 s on 8 cores in the run above,
 and pytest passed 139 tests.
 
 The project needs the sign-off command `signoff` (`signoff help`), ngspice 45,
-OpenVAF, Magic, Netgen, KLayout and the sky130A kit under `$PDK_ROOT`. Only a
-last line of SIGNOFF PASS from `signoff run` is signed off. What is still open
+Icarus Verilog 13, OpenVAF, Magic, Netgen, KLayout and the sky130A kit under
+`$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. What is still open
 (a stretch row and a project aim) is listed in `signoff/pending`, which CI
 prints.
 
