@@ -159,9 +159,9 @@ and pytest passed 139 tests.
 
 The project needs the sign-off command `signoff` (`signoff help`), ngspice 45,
 Icarus Verilog 13, OpenVAF, Magic, Netgen, KLayout and the sky130A kit under
-`$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. What is still open
-(a stretch row and a project aim) is listed in `signoff/pending`, which CI
-prints.
+`$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed
+off. What is still open (a stretch row and a project aim) is listed in
+`signoff/pending`, which CI prints.
 
 | folder | contents |
 |---|---|
