@@ -204,9 +204,10 @@ the span and the six taps:
     V0 = v0_mid x (1 + 0.001956 x (v0_code - 16))
 
 and each tap at V0 plus its weight over 0.318310 times the span, so w_n318
-lies one span below w_0. The steps are the ones the trim_steps bench measured
-at tt. span_mid is 403.3 mV and v0_mid 902.1 mV, a sample as it comes before
-trim. An unknown code gives NaN taps, and every check is written so that NaN
+lies one span below w_0. The steps, 0.2698 % and 0.1956 % of the mid-scale
+value a code, are the trim_steps bench's at tt for the NMOS trim DACs. The
+trim record on this branch still shows the earlier M-2M DACs and their steps.
+span_mid is 403.3 mV and v0_mid 902.1 mV, a sample as it comes before trim. An unknown code gives NaN taps, and every check is written so that NaN
 fails.
 
 .. list-table:: farl_trim_tb
@@ -259,9 +260,9 @@ high.
 In the reset testbench rst_n starts unknown and falls at 5 ns, and in
 farl_trim_tb likewise. A reset level set from time zero, for example in the
 declaration, gave no edge to the register's ``negedge rst_n`` and left both
-codes unknown in a scratch run (/tmp/farl_scratch/reg/first, r1.sv), although a real flop resets
-on the level. A co-simulation that holds rst_n low from time zero can meet
-the same thing.
+codes unknown in a scratch run (r1.sv in /tmp/farl_scratch/reg/first),
+although a real flop resets on the level. A co-simulation that holds rst_n
+low from time zero can meet the same thing.
 
 Logic bench
 -----------
