@@ -1,0 +1,18 @@
+// farl_trim in one input and one output vector, as d_cosim takes it
+`timescale 1ns / 1ps
+
+module farl_trim_cosim (
+    input  logic [3:0] pins,
+    output logic [9:0] codes
+);
+
+    farl_trim register (
+        .rst_n    (pins[3]),
+        .trim_clk (pins[2]),
+        .trim_data(pins[1]),
+        .trim_load(pins[0]),
+        .span_code(codes[9:5]),
+        .v0_code  (codes[4:0])
+    );
+
+endmodule
