@@ -454,6 +454,59 @@ vdd settled from the start, en low for 50 us (idd_off is the mean from 30 to
 buffer's output device leaking at VSG 0 into the w_0 pull-down. The start-up
 on a supply ramp is unchanged by en, which is then tied high.
 
+Trim register
+-------------
+
+The codes are held by a small register beside the macro (rtl/farl_trim.sv),
+which the column processor loads once at test over a three-wire serial port.
+Its outputs drive span_b4 to span_b0 and v0_b4 to v0_b0 directly, and they
+change only on a load edge or at reset. rst_n, from the column processor's
+power-on reset, puts both codes at mid-scale (10000). en is not in the
+register.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - function
+     - timing
+   * - rst_n
+     - in
+     - asynchronous reset, active low; both codes to 10000
+     - released with trim_clk idle
+   * - trim_clk
+     - in
+     - serial clock, rising edge active
+     - 10 MHz at most (the flow's constraint)
+   * - trim_data
+     - in
+     - serial data, shifted in on a rising trim_clk with trim_load low
+     - changes on the falling edge
+   * - trim_load
+     - in
+     - high on a rising trim_clk copies the word to the codes
+     - changes on the falling edge
+   * - span_code, v0_code
+     - out
+     - 5 bits each, to the code pins
+     - static between loads
+
+A word is ten bits, span_code[4] first and v0_code[0] last, followed by one
+clock with trim_load high. For the worked example above (span code 01100, V0
+code 10011) the column processor sends 0, 1, 1, 0, 0, 1, 0, 0, 1, 1 on ten
+rising edges of trim_clk with trim_load low, then raises trim_load for an
+eleventh edge. The logic testbench loads every code this way and checks the
+codes and a model of the taps (row logic_failures), and a second testbench
+checks the reset and that no output moves while trim_load is low. The cosim
+testbench runs the register in ngspice's d_cosim beside the whole circuit: after
+a power-up with rst_n low the codes are 10000, and after the word above the
+span moves by its four steps within 0.0035 % of span (tt; rows cosim_reset_span,
+cosim_reset_v0, cosim_load, cosim_step). The planted fault trim_bit_order, a
+shift that takes its bits in the wrong order, fails the logic testbench.
+
+FLOW_TEXT
+
 Model
 -----
 

@@ -322,8 +322,10 @@ Findings on the steps beyond the specification
        the taps at vss after the start-up ramp.
      - breaks span, startup
      - rst_n and en are pins, and reset gives the mid-scale codes.
-     - the register's reset test and a power-up with rst_n low
-     - open, the register is not built yet
+     - the logic bench's reset testbench (row logic_failures); the cosim
+       bench's power-up with rst_n low and the serial port idle (rows
+       cosim_reset_span and cosim_reset_v0)
+     - met
    * - DR18
      - With en low the start-up still kicks pg and pulls about 10 uA.
      - breaks idd_off

@@ -368,3 +368,30 @@ caught by spec:logic_failures with 471 at tt
 
 Failure note 22 tells how the reset testbench first failed on a sound
 register.
+
+Co-simulation with the circuit
+------------------------------
+
+The cosim bench (``python3 -m farl.cosim_bench``) runs the whole circuit with
+the register in ngspice's d_cosim, compiled by Icarus from rtl/farl_trim.sv and
+a wrapper (benches/logic/farl_trim_cosim.sv) that gathers the pins into one
+input and one output vector. An adc_bridge reads rst_n, trim_clk, trim_data
+and trim_load at half the supply, and a dac_bridge drives the codes onto the
+circuit's code pins at the supply. Each of the four inputs comes from a PWL
+source with 5 ns edges behind 1 kOhm into 20 fF.
+
+The supply ramps to its corner value in 10 us with rst_n low and the serial
+port idle, and rst_n rises at 30 us. From 70 to 80 us the taps are at their
+mid-scale values. At 80 us the word 01100 10011 is shifted in at 1 MHz and
+loaded, and from 140 to 150 us the span must sit four span steps (0.2698 %
+each, trim_steps at tt) below its mid-scale value within 0.05 % of span. At tt
+(scratch folder run4, commit ae04978) the codes after reset were 10000 and
+10000, the loaded ones 01100 and 10011, the span went from 403.33 to 398.99 mV,
+0.0035 % of span from the four steps, and V0 from 902.07 to 907.36 mV. The
+transient's largest step is 100 ns, a tenth of the clock, so that the solver
+never reads a data edge together with a clock edge. The bridge has no band
+between its two thresholds (failure note 23).
+
+rst_n low from time zero reaches Icarus as a change from unknown to 0, which
+the register's asynchronous reset takes as a falling edge, so the codes are
+mid-scale from the start of the ramp.
