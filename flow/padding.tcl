@@ -1,0 +1,2 @@
+# A conb_1 abutting some cells breaks npc.2 in the GDS, which the router can't see.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

@@ -1,0 +1,12 @@
+# Port budgets against the built tree, then the repair that SKIP_CTS_REPAIR_TIMING held back
+
+set ::clock_tree_built 1
+source $::env(FARL_SDC)
+set_propagated_clock [all_clocks]
+estimate_parasitics -placement
+
+repair_timing_helper
+
+source [file join [file dirname [info script]] padding.tcl]
+detailed_placement
+check_placement -verbose
