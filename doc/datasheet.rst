@@ -505,7 +505,31 @@ span moves by its four steps within 0.0035 % of span (tt; rows cosim_reset_span,
 cosim_reset_v0, cosim_load, cosim_step). The planted fault trim_bit_order, a
 shift that takes its bits in the wrong order, fails the logic testbench.
 
-FLOW_TEXT
+The register is hardened by the kit's stock OpenROAD flow on sky130_fd_sc_hd
+(``python3 -m farl.flow_bench``, flow/), timed at the slow (ss, 100 C, 1.60 V)
+and fast (ff, -40 C, 1.95 V) corners with a 5 % derate and a 100 ns trim_clk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - project row
+   * - routing violations
+     - 0
+     - at most 0
+   * - worst setup slack, slow / fast
+     - 37.47 / 38.94 ns
+     - at least 0
+   * - worst hold slack, slow / fast
+     - 0.85 / 0.23 ns
+     - at least 0
+   * - block area (die), cell area
+     - 1,501 um2, 900 um2
+     - reported
+
+These figures are from the flow testbench in the CI run named under Results
+(flow record).
 
 Model
 -----
@@ -621,9 +645,9 @@ when a tap is missing, repeated, unknown or not a finite number.
 Sign-off
 --------
 
-The specification itself has no logic. The trim register that will hold the
-codes, with its testbench, flow and logic fault, comes with its own issue. In
-the CI run named under Results, ``signoff/farl_core.toml``
+The specification itself has no logic. The trim register's testbenches and
+flow are command testbenches of ``signoff/farl.toml`` (logic, cosim, flow), and
+its planted fault is trim_bit_order. In the CI run named under Results, ``signoff/farl_core.toml``
 ended SIGNOFF PASS and ``signoff/farl.toml`` SIGNOFF OPEN, because the project
 rows step_settle and v0_hi miss and stand in ``signoff/pending``. Every other
 row of both configurations is met, and all three planted faults are caught. No
