@@ -79,6 +79,8 @@ def stimulus(span_code, v0_code):
 
 
 def deck(header, netlist, vdd, vvp):
+    """The whole deck; vvp is the compiled register, named relative to the run folder because
+    ngspice lowercases every path it reads from a netlist."""
     pins = ["rst_n", "trim_clk", "trim_data", "trim_load"]
     codes = [f"span_b{bit}" for bit in reversed(range(5))] + [f"v0_b{bit}" for bit in reversed(range(5))]
     edges = stimulus(SPAN_CODE, V0_CODE)
@@ -121,7 +123,7 @@ def deck(header, netlist, vdd, vvp):
         f"aread [{' '.join(pins)}] [d_{' d_'.join(pins)}] farl_read",
         f".model farl_read adc_bridge in_low={0.5 * vdd:g} in_high={0.5 * vdd:g}",
         f"aregister [d_{' d_'.join(pins)}] [d_{' d_'.join(codes)}] farl_register",
-        f'.model farl_register d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        f'.model farl_register d_cosim simulation="ivlng" sim_args=["{vvp.name}"]',
         f"adrive [d_{' d_'.join(codes)}] [{' '.join(codes)}] farl_drive",
         f".model farl_drive dac_bridge out_low=0 out_high={vdd:g} t_rise=2n t_fall=2n",
         "",
@@ -177,7 +179,8 @@ def run(folder, header, netlist, vdd):
     body = log.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode}, see {log}")
-    bad = [line for line in body.splitlines() if re.search(r"\berror\b|no such vector|singular matrix", line, re.I)]
+    bad = [line for line in body.splitlines()
+           if re.search(r"\berror\b|no such vector|singular matrix|unable to open|mismatched xspice", line, re.I)]
     if bad:
         raise BenchError(f"ngspice: {bad[0].strip()}")
 
