@@ -146,7 +146,10 @@ def run_flow(folder):
     for part in ("logs", "reports", "results", "objects"):
         shutil.rmtree(folder / part, ignore_errors=True)
 
-    env = dict(os.environ)
+    # A make above this one (make check) passes its -j and jobserver down, and ORFS's own
+    # Makefile is not safe in parallel, so its stages run one after the other.
+    env = {key: value for key, value in os.environ.items()
+           if key not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "GNUMAKEFLAGS")}
     env.setdefault("PDK_ROOT", "/opt/pdk")
     command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}",
                f"NUM_CORES={THREADS}", "finish"]
