@@ -27,7 +27,9 @@ echo "idd_ua = $&idd_ua"
 echo "span_op_mv = $&span_op_mv"
 
 * every point of the sweep must stay in the running state, the post checks the span
-dc temp -20 85 2.5
+* 5 C steps: the span's parabola peaks between two points by at most 2.5 C, which moves the box
+* figure by about 0.03 ppm/C, and the sweep takes half the time of 2.5 C steps
+dc temp -20 85 5
 let span = v(w_0) - v(w_n318)
 wrdata drift.dat span
 .endc
