@@ -67,7 +67,9 @@ column processor loads over a serial port (trim_clk, trim_data, trim_load) and
 which rst_n puts at mid-scale. It is hardened apart from the macro, and
 `python3 -m farl.logic_bench` runs its testbenches (doc/part6_register_record.rst).
 `python3 -m farl.flow_bench` takes it through the stock OpenROAD flow on
-sky130hd to a routed block (doc/part6_flow_record.rst).
+sky130hd to a routed block (doc/part6_flow_record.rst). `python3 -m farl.cosim_bench`
+runs it in ngspice's d_cosim beside the whole circuit, through a power-up with
+rst_n low and one code shifted in.
 
 The core unit is a pfet_01v8_lvt w=8 l=20 on pg, 0.68 uA at typical. Every
 mirror ratio in the design is a count of units. The gm/ID tables behind the
