@@ -116,7 +116,7 @@ enable).
 Results
 -------
 
-The table below comes from ``.ci/run`` on a clean clone of commit 9ac8a9d, with
+The table below comes from ``.ci/run`` on a clean clone of commit 0d5b565, with
 an empty HOME, on 2026-12-23. It lists every row of ``signoff/farl.toml`` and
 ``signoff/farl_core.toml``, with the limit, the worst value (or the range, for
 two-sided and 3-sigma rows) and its corner. Mismatch rows are the mean plus or
@@ -650,7 +650,7 @@ flow are command testbenches of ``signoff/farl.toml`` (logic, cosim, flow), and
 its planted fault is trim_bit_order. In the CI run named under Results, ``signoff/farl_core.toml``
 ended SIGNOFF PASS and ``signoff/farl.toml`` SIGNOFF OPEN, because the project
 rows step_settle and v0_hi miss and stand in ``signoff/pending``. Every other
-row of both configurations is met, and all three planted faults are caught. No
+row of both configurations is met, and all four planted faults are caught. No
 release run was made, since a release needs nothing open.
 
 .. list-table::
@@ -661,11 +661,12 @@ release run was made, since a release needs nothing open.
      - not applicable
      - faults caught
    * - signoff/farl.toml
-     - lock, rebuilt (three model cards), spec (43 of 45 items, step_settle
+     - lock, rebuilt (three model cards), spec (53 of 55 items, step_settle
        and v0_hi open)
      - logic, liberty, arcs, reference (no Liberty, the rows judge the
        transistors and the model), goals (none bounded)
-     - q2_open (spec:drift), w_p017_low (spec:model_tap)
+     - q2_open (spec:drift), w_p017_low (spec:model_tap), trim_bit_order
+       (spec:logic_failures)
    * - signoff/farl_core.toml
      - lock, pex, lvs, spec (core_span), drc (Magic and KLayout)
      - lef, rebuilt, goals

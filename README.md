@@ -115,7 +115,7 @@ units with their dummies, 25 pnp, the MIM and 210 transistors).
 
 ## Results
 
-Main figures from `.ci/run` on a clean clone of commit 9ac8a9d on 2026-12-23,
+Main figures from `.ci/run` on a clean clone of commit 0d5b565 on 2026-12-23,
 with shared/ beside it, both trim codes at mid-scale unless a row trims. The
 datasheet (doc/datasheet.rst) lists every row of both configurations with its
 corner, source and run, the area, the model and the plots. "Extracted core"
@@ -145,6 +145,10 @@ enable switches and trim DACs as schematic.
 | V0 steps and ends (project, tt) | steps at most 0.2 %, ends beyond -3 and +3 % | 0.194 to 0.198 %, -3.14 and +2.93 % (v0_hi missed) | tt | extracted core |
 | idd_off, en low (project) | at most 1 uA | 0.051 uA | ff_hot | extracted core |
 | enable_start, en rising (project) | at most 50 us | 19.6 us | ss_cold | extracted core |
+| logic_failures, the register's testbenches (project) | 0 | 0 of 705 checks | | Icarus |
+| cosim, code after power-up / load errors / span step error (project) | 10000 / 0 / within 0.05 % | 10000 / 0 / 0.0035 % | tt | extracted core and register in d_cosim |
+| flow, routing violations / setup slack slow, fast / hold slack slow, fast (project) | 0 / at least 0 | 0 / 37.5, 38.9 ns / 0.85, 0.23 ns | | OpenROAD, sky130hd |
+| flow_area (stretch) | reported | 1,501 um2 | | OpenROAD |
 | core_span, drawn core alone | 380 to 420 mV | 402.2 to 403.4 mV | ff_hot, ss_cold | extracted core |
 | area of farl_core | reported | 228,289 um2 | | layout |
 
@@ -152,8 +156,9 @@ enable switches and trim DACs as schematic.
 OPEN: every locked row is met, and the failing rows are the project rows
 step_settle (after three recorded attempts, doc/failures/14-step-tail.rst) and
 v0_hi (15 steps of at most 0.2 % reach +3 % only if every step is exactly
-0.2 %, doc/part5_trim_record.rst). Both stay in `signoff/pending`. The three
-planted faults are caught.
+0.2 %, doc/part5_trim_record.rst). Both stay in `signoff/pending`. The four
+planted faults (q2_open, w_p017_low, ladder_unit_misstrapped, trim_bit_order)
+are caught.
 
 ## Using it
 
