@@ -174,9 +174,10 @@ copies the fitted model cards into model/ for committing, and `make plots`
 redraws the datasheet's plots from a run folder (`RUN=build/signoff/farl`).
 
 The whole of `.ci/run` (packages, pytest, the layout and `signoff run` on both
-configurations, with the model fit) took 29 min 25 s on 8 cores in the run
-above, while other simulations shared the machine, and pytest passed 182 tests
-with one listed miss (xfail).
+configurations, with the model fit) took 15 min 55 s on 8 cores in a clean-clone
+run of commit 5c7a865 on an otherwise idle machine, which gave the same figures
+and verdicts as the run above. pytest passed 223 tests, with one listed miss
+(xfail, in `signoff/pending`).
 
 The project needs the sign-off command `signoff` (`signoff help`), ngspice 45,
 Icarus Verilog 13, OpenVAF, Magic, Netgen, KLayout, OpenROAD, Yosys, the
