@@ -183,7 +183,7 @@ The project needs the sign-off command `signoff` (`signoff help`), ngspice 45,
 Icarus Verilog 13, OpenVAF, Magic, Netgen, KLayout, OpenROAD, Yosys, the
 OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A kit under
 `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed
-off. What is still open (a stretch row and a project aim) is listed in
+off. What is still open (two project rows, a listed test miss and a project aim) is listed in
 `signoff/pending`, which CI prints.
 
 | folder | contents |
