@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -10,7 +9,7 @@ from pathlib import Path
 
 from farl.ladder import TAPS
 from farl.measure import MeasureError, read_log, running_state
-from farl.trim_bench import SOURCE_OHMS, bits
+from farl.trim_bench import SOURCE_OHMS, BenchError, bits, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "benches" / "logic" / "farl_trim_cosim.sv", ROOT / "rtl" / "farl_trim.sv"]
@@ -37,10 +36,6 @@ STOP_US = 150.0
 # the column processor's pins drive through 1 kOhm into the register's input load
 DRIVER_OHMS = 1000
 PIN_FARADS = 20e-15
-
-
-class BenchError(Exception):
-    """The bench can't give a figure, so the run is void."""
 
 
 def serial_word(span_code, v0_code):
@@ -172,17 +167,7 @@ def run(folder, header, netlist, vdd):
     if result.returncode != 0 or not vvp.is_file():
         raise BenchError(f"iverilog could not compile the register: {result.stdout}{result.stderr}")
 
-    (folder / "cosim.sp").write_text(deck(header, netlist, vdd, vvp))
-    log = folder / "cosim.log"
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", "cosim.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    body = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode}, see {log}")
-    bad = [line for line in body.splitlines()
-           if re.search(r"\berror\b|no such vector|singular matrix|unable to open|mismatched xspice", line, re.I)]
-    if bad:
-        raise BenchError(f"ngspice: {bad[0].strip()}")
+    log = run_ngspice(folder, "cosim.sp", deck(header, netlist, vdd, vvp))
 
     codes = [f"span_b{bit}" for bit in range(5)] + [f"v0_b{bit}" for bit in range(5)]
     names = [f"{name}_{figure}" for name in ("mid", "trim") for figure in ("span_mv", "v0_mv", "span_pp_mv")]

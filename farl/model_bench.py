@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -11,7 +10,7 @@ import numpy as np
 
 from farl import record
 from farl.ladder import TAPS
-from farl.trim_bench import MID, TOP, code_params
+from farl.trim_bench import MID, TOP, BenchError, code_params, run_ngspice
 from farl.measure import (MeasureError, box_drift_ppm, column, read_log, read_table, running_state,
                           running_sweep, scale, tap_errors, worst)
 
@@ -36,10 +35,6 @@ RATIO_TAPS = ["w_p043", "w_p039", "w_p017", "w_n097"]
 TRIM_CODES = {"lo": 0, "hi": TOP}
 CODE_PINS = list(code_params(MID, MID))
 TRANSISTOR_NAMES = ["va_v", "idd_ua", "vdd_node"] + ["v_" + tap for tap in TAPS]
-
-
-class BenchError(Exception):
-    """The bench can't give a figure, so the run is void."""
 
 
 # decks
@@ -132,22 +127,6 @@ def model_deck(osdi, params, card, vdd, corner_temp):
         "Nmodel vdd 0 " + " ".join(TAPS) + f" vdd vdd 0 0 0 0 vdd 0 0 0 0 {card}",
         "",
         ".control", *control, ".endc", ".end", ""])
-
-
-def run_ngspice(folder, deck_name, text):
-    (folder / deck_name).write_text(text)
-    log = folder / (Path(deck_name).stem + ".log")
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT)
-    body = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice {deck_name} exited {result.returncode}, see {log}")
-    bad = [line for line in body.splitlines()
-           if re.search(r"\berror\b|Transient op started|no such vector|singular matrix", line, re.I)]
-    if bad:
-        raise BenchError(f"ngspice {deck_name}: {bad[0].strip()}")
-    return log
 
 
 # fit

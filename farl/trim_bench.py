@@ -95,6 +95,8 @@ def trim_deck(header, netlist, span_code, v0_code, points):
 
 
 def run_ngspice(folder, name, text):
+    """Write a deck into the folder and run it there; any error, a transient fallback for a failed
+    operating point, or a co-simulator file that ngspice could not open voids the run."""
     (folder / name).write_text(text)
     log = folder / (Path(name).stem + ".log")
     with open(log, "w") as out:
@@ -103,7 +105,8 @@ def run_ngspice(folder, name, text):
     if result.returncode != 0:
         raise BenchError(f"ngspice {name} exited {result.returncode}, see {log}")
     bad = [line for line in body.splitlines()
-           if re.search(r"\berror\b|Transient op started|no such vector|singular matrix", line, re.I)]
+           if re.search(r"\berror\b|Transient op started|no such vector|singular matrix|unable to open|"
+                        r"mismatched xspice", line, re.I)]
     if bad:
         raise BenchError(f"ngspice {name}: {bad[0].strip()}")
     return log
