@@ -1,26 +1,21 @@
-FARL trim steps, every span code and every V0 code with the other code at mid-scale
+FARL trim steps, both DACs stepped together through every code
 .include $ROOT/benches/tapload.sp
 .include $ROOT/design/farl.sp
 
-* code bits, MSB first; each tie follows vdd with a gain of 1 or vss with a gain of 0
-.param sb4=1 sb3=0 sb2=0 sb1=0 sb0=0
-.param vb4=1 vb3=0 vb2=0 vb1=0 vb0=0
-Es4 span_b4 0 vdd 0 {sb4}
-Es3 span_b3 0 vdd 0 {sb3}
-Es2 span_b2 0 vdd 0 {sb2}
-Es1 span_b1 0 vdd 0 {sb1}
-Es0 span_b0 0 vdd 0 {sb0}
-Ev4 v0_b4 0 vdd 0 {vb4}
-Ev3 v0_b3 0 vdd 0 {vb3}
-Ev2 v0_b2 0 vdd 0 {vb2}
-Ev1 v0_b1 0 vdd 0 {vb1}
-Ev0 v0_b0 0 vdd 0 {vb0}
+* One dc sweep of a code source steps both DACs without parsing the circuit again for each code.
+* The B sources decode it into the six bit ties, MSB first, each at vdd or vss.
+Vcode code 0 32
+Bb5 b5 0 V = v(vdd) * (floor((v(code) + 0.5)/32) - 2*floor((v(code) + 0.5)/64))
+Bb4 b4 0 V = v(vdd) * (floor((v(code) + 0.5)/16) - 2*floor((v(code) + 0.5)/32))
+Bb3 b3 0 V = v(vdd) * (floor((v(code) + 0.5)/8) - 2*floor((v(code) + 0.5)/16))
+Bb2 b2 0 V = v(vdd) * (floor((v(code) + 0.5)/4) - 2*floor((v(code) + 0.5)/8))
+Bb1 b1 0 V = v(vdd) * (floor((v(code) + 0.5)/2) - 2*floor((v(code) + 0.5)/4))
+Bb0 b0 0 V = v(vdd) * (floor(v(code) + 0.5) - 2*floor((v(code) + 0.5)/2))
 
 Vsrc src 0 {vdd}
 Rsrc src vdd 10
 
-Xdut vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 vdd span_b4 span_b3 span_b2 span_b1 span_b0
-+ v0_b4 v0_b3 v0_b2 v0_b1 v0_b0 farl
+Xdut vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 vdd b5 b4 b3 b2 b1 b0 b5 b4 b3 b2 b1 b0 farl
 Xl1 w_p043 0 farl_tapload
 Xl2 w_p039 0 farl_tapload
 Xl3 w_p017 0 farl_tapload
@@ -30,59 +25,19 @@ Xl6 w_n318 0 farl_tapload
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 set numdgt=10
 
-* span codes, V0 at mid-scale
-let code = 0
-while code < 32
-  let bit4 = floor(code/16)
-  let bit3 = floor(code/8) - 2*floor(code/16)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit0 = code - 2*floor(code/2)
-  alterparam sb4 = $&bit4
-  alterparam sb3 = $&bit3
-  alterparam sb2 = $&bit2
-  alterparam sb1 = $&bit1
-  alterparam sb0 = $&bit0
-  reset
-  op
-  let span_code{$&code}_span_mv = (v(w_0) - v(w_n318))*1e3
-  let span_code{$&code}_v0_mv = v(w_0)*1e3
-  let span_code{$&code}_va_v = v(xdut.va)
-  let span_code{$&code}_idd_ua = -i(Vsrc)*1e6
-  print span_code{$&code}_span_mv span_code{$&code}_v0_mv
-  print span_code{$&code}_va_v span_code{$&code}_idd_ua
-  let code = code + 1
-end
-
-* V0 codes, span at mid-scale
-alterparam sb4 = 1
-alterparam sb3 = 0
-alterparam sb2 = 0
-alterparam sb1 = 0
-alterparam sb0 = 0
-let code = 0
-while code < 32
-  let bit4 = floor(code/16)
-  let bit3 = floor(code/8) - 2*floor(code/16)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit0 = code - 2*floor(code/2)
-  alterparam vb4 = $&bit4
-  alterparam vb3 = $&bit3
-  alterparam vb2 = $&bit2
-  alterparam vb1 = $&bit1
-  alterparam vb0 = $&bit0
-  reset
-  op
-  let v0_code{$&code}_span_mv = (v(w_0) - v(w_n318))*1e3
-  let v0_code{$&code}_v0_mv = v(w_0)*1e3
-  let v0_code{$&code}_va_v = v(xdut.va)
-  let v0_code{$&code}_idd_ua = -i(Vsrc)*1e6
-  print v0_code{$&code}_span_mv v0_code{$&code}_v0_mv
-  print v0_code{$&code}_va_v v0_code{$&code}_idd_ua
-  let code = code + 1
-end
+* Every point of a dc sweep runs a whole operating point under the kit's HSPICE mode, and KLU
+* takes a fifth off that.
+option klu
+dc Vcode 0 63 1
+let code = v(code)
+let span = v(w_0) - v(w_n318)
+let v0 = v(w_0)
+let va = v(xdut.va)
+let idd = -i(Vsrc)
+wrdata trim_steps.dat code span v0 va idd
 .endc
 .end

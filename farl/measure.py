@@ -40,7 +40,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE_TAIL = re.compile(rf"(?:[ \t]+\w+=[ \t]*{NUMBER})*[ \t\r]*")
 
 SCALES = {"drift": "temp-sweep", "startup": "time", "stab": "frequency", "psrr": "frequency", "noise": "frequency",
-          "step": "time", "kick": "time", "enable": "time"}
+          "step": "time", "kick": "time", "enable": "time", "trim_steps": "v-sweep", "trim_load": "time"}
 
 # supply rejection at high frequency
 HF_BAND = (1e5, 1e7)
@@ -49,11 +49,17 @@ HF_BAND = (1e5, 1e7)
 SETTLE_FRACTION = 1e-3
 PHASE_WINDOW = {"step": 2e-6, "kick": 0.5e-6}
 
-# trim DACs: each sweep runs one DAC over every code with the other at mid-scale
-TRIM_SWEEPS = {"span": "span_mv", "v0": "v0_mv"}
-TRIM_CODES = 32
-TRIM_MID = 16
+# trim DACs: one sweep steps both DACs together through every code
+TRIM_SWEEPS = {"span": "span", "v0": "v0"}
+TRIM_BITS = 6
+TRIM_CODES = 1 << TRIM_BITS
+TRIM_MID = TRIM_CODES // 2
 TRIM_ENDS = ("up", "down", "cross")
+
+# a code change on a running circuit: the band is the final span's, the excursion beyond the
+# band between a tap's old and new values is in % of span
+TRIM_LOAD_WINDOW = 2e-6
+TRIM_LOAD_BAND = 1e-3
 
 # enable: the supply current with en low must be flat to 10 % and 1 pA
 OFF_FLAT = 0.1
@@ -477,8 +483,10 @@ def phase_settling(t, taps, edges, phase, window, band_fraction=SETTLE_FRACTION)
         end = edge + phase
         if edge < t[0] or end > t[-1] * (1 + 1e-9):
             raise MeasureError(f"the phase from {edge * 1e6:g} us to {end * 1e6:g} us is outside the run")
-        # the next edge starts the next phase
-        inside = (t >= edge) & ((t < end) | (t >= t[-1]))
+        # The next edge starts the next phase. Only the last phase, ending with the run, keeps the
+        # run's final point.
+        last_phase = end >= t[-1] * (1 - 1e-9)
+        inside = (t >= edge) & ((t < end) | (last_phase & (t >= t[-1])))
         times = t[inside]
         if len(times) < 10:
             raise MeasureError(f"the phase from {edge * 1e6:g} us has {len(times)} points")
@@ -568,6 +576,53 @@ def trim_steps(values):
         "step_max_code": int(np.argmax(steps)),
         "step_min_code": int(np.argmin(steps)),
     }
+
+def band_excursion(t, trace, edge, end, window):
+    """How far the trace leaves the band between its settled value before the edge and its
+    settled value at the end of the phase, in volts (0 when it stays inside), with both values."""
+    t, (trace,) = _increasing_time(t, trace)
+    if edge - window < t[0] or end > t[-1] * (1 + 1e-9):
+        raise MeasureError(f"the phase from {edge * 1e6:g} us with its {window * 1e6:g} us before the edge "
+                           f"is outside the run")
+    before = t < edge
+    old = settled(t[before], trace[before], window)[0]
+    inside = (t >= edge) & (t <= end)
+    new = settled(t[inside], trace[inside], window)[0]
+    low, high = min(old, new), max(old, new)
+    moved = trace[inside]
+    return max(0.0, float(np.max(moved - high)), float(np.max(low - moved))), old, new
+
+
+def _trim_load(folder):
+    _running_from_log(folder)
+    values = read_log(folder / "run.log", ["edge_1_us", "edge_2_us", "phase_us"])
+    table, time = _table(folder, "trim_load")
+    taps = {tap: column(table, tap) for tap in TAPS}
+    edges = [values["edge_1_us"] * 1e-6, values["edge_2_us"] * 1e-6]
+    phase = values["phase_us"] * 1e-6
+
+    # the code really changes at each edge
+    msb, supply_half = column(table, "msb"), column(table, "msb")[0] / 2
+    for edge in edges:
+        near = (time >= edge - 1e-6) & (time <= edge + 1e-6)
+        if not (np.any(msb[near] > supply_half) and np.any(msb[near] < supply_half)):
+            raise MeasureError(f"the MSB does not change within 1 us of the edge at {edge * 1e6:g} us")
+
+    phases = phase_settling(time, taps, edges, phase, TRIM_LOAD_WINDOW, band_fraction=TRIM_LOAD_BAND)
+    figures = {}
+    worst_excursion = 0.0
+    for name, edge, result in zip(("down", "up"), edges, phases):
+        excursions = {tap: band_excursion(time, taps[tap], edge, edge + phase, TRIM_LOAD_WINDOW)[0]
+                      for tap in TAPS}
+        tap, excursion = max(excursions.items(), key=lambda item: item[1])
+        figures[f"{name}_excursion_pct"] = 100 * excursion / result["span"]
+        figures[f"{name}_settle_us"] = worst(result["settle"])[1] * 1e6
+        worst_excursion = max(worst_excursion, figures[f"{name}_excursion_pct"])
+        print(f"note: {name} edge, {tap} leaves its band furthest", file=sys.stderr)
+    figures["excursion_pct"] = worst_excursion
+    figures["settle_us"] = max(figures["down_settle_us"], figures["up_settle_us"])
+    return figures
+
 
 # enable
 
@@ -751,29 +806,29 @@ def _noise(folder):
 
 
 def _trim_steps(folder):
-    quantities = ["span_mv", "v0_mv", "va_v", "idd_ua"]
-    names = [f"{sweep}_code{code}_{quantity}" for sweep in TRIM_SWEEPS for code in range(TRIM_CODES)
-             for quantity in quantities]
-    values = read_log(folder / "run.log", names)
+    table, code = _table(folder, "trim_steps")
+    if len(code) != TRIM_CODES or np.any(np.abs(code - np.arange(TRIM_CODES)) > 1e-6):
+        raise MeasureError(f"the sweep does not run through the codes 0 to {TRIM_CODES - 1} in steps of 1")
+    span, va, idd = column(table, "span"), column(table, "va"), column(table, "idd")
+    for index in range(TRIM_CODES):
+        try:
+            running_state({"va_v": va[index], "idd_ua": idd[index] * 1e6, "span_mv": span[index] * 1e3})
+        except MeasureError as error:
+            raise MeasureError(f"code {index}: {error}") from None
 
     figures = {}
-    for sweep, measured in TRIM_SWEEPS.items():
-        for code in range(TRIM_CODES):
-            point = {quantity: values[f"{sweep}_code{code}_{quantity}"] for quantity in quantities}
-            try:
-                running_state(point)
-            except MeasureError as error:
-                raise MeasureError(f"{sweep} code {code}: {error}") from None
-        result = trim_steps([values[f"{sweep}_code{code}_{measured}"] for code in range(TRIM_CODES)])
-        for name in ("step_max_pct", "step_min_pct", "lo_pct", "hi_pct"):
-            figures[f"{sweep}_{name}"] = result[name]
+    for sweep, name in TRIM_SWEEPS.items():
+        result = trim_steps(column(table, name))
+        for figure in ("step_max_pct", "step_min_pct", "lo_pct", "hi_pct"):
+            figures[f"{sweep}_{figure}"] = result[figure]
         print(f"note: {sweep} steps from {result['step_min_pct']:.4f} % (code {result['step_min_code']} up) "
               f"to {result['step_max_pct']:.4f} % (code {result['step_max_code']} up)", file=sys.stderr)
     return figures
 
 
 KINDS = {"taps": _taps, "drift": _drift, "startup": _startup, "stab": _stab, "psrr": _psrr, "noise": _noise,
-         "step": _step, "kick": _kick, "enable": _enable, "trim_steps": _trim_steps, "trim_ends": _trim_ends}
+         "step": _step, "kick": _kick, "enable": _enable, "trim_steps": _trim_steps, "trim_ends": _trim_ends,
+         "trim_load": _trim_load}
 
 # Notes go to stderr and hold no '=', because signoff reads every "name = number" line of a post
 # script's output as a figure.
