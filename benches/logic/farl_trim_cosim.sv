@@ -2,8 +2,8 @@
 `timescale 1ns / 1ps
 
 module farl_trim_cosim (
-    input  logic [3:0] pins,
-    output logic [9:0] codes
+    input  logic [3:0]  pins,
+    output logic [11:0] codes
 );
 
     farl_trim register (
@@ -11,8 +11,8 @@ module farl_trim_cosim (
         .trim_clk (pins[2]),
         .trim_data(pins[1]),
         .trim_load(pins[0]),
-        .span_code(codes[9:5]),
-        .v0_code  (codes[4:0])
+        .span_code(codes[11:6]),
+        .v0_code  (codes[5:0])
     );
 
 endmodule
