@@ -14,11 +14,12 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
-# The column processor launches trim_data and trim_load on the falling trim_clk, and releases
-# rst_n the same way, so rst_n gets recovery and removal checks rather than a false path.
+# The column processor launches trim_data and trim_load 1 to 10 ns after the falling trim_clk,
+# and releases rst_n the same way, so rst_n gets recovery and removal checks rather than a false
+# path. Every input but the clock takes the budget, so a new port can't go untimed.
 # Each budget counts from the registers' mean clock arrival once the tree is built.
 set outside [at_mean_arrival trim_clk]
-set serial [get_ports {trim_data trim_load rst_n}]
+set serial [all_inputs -no_clocks]
 set_input_delay {*}$outside -clock_fall -max 10.0 $serial
 set_input_delay {*}$outside -clock_fall -min 1.0 $serial
 
