@@ -458,11 +458,17 @@ Trim register
 -------------
 
 The codes are held by a small register beside the macro (rtl/farl_trim.sv),
-which the column processor loads once at test over a three-wire serial port.
-Its outputs drive span_b4 to span_b0 and v0_b4 to v0_b0 directly, and they
-change only on a load edge or at reset. rst_n, from the column processor's
-power-on reset, puts both codes at mid-scale (10000). en is not in the
-register.
+which the column processor loads over a three-wire serial port. Its outputs
+drive span_b5 to span_b0 and v0_b5 to v0_b0 directly, and they change only
+on a load edge or at reset. en is not in the register.
+
+The codes are volatile. rst_n, from the column processor's power-on reset,
+puts both codes at mid-scale (100000), the untrimmed circuit. The column
+processor keeps each part's trimmed codes in its own storage and loads them
+again after every reset, and the taps run at mid-scale until then. rst_n
+must be held low through the supply ramp, so that the register starts from
+its reset and not from whatever its flops powered up in. [The time from the
+load edge to valid taps is given here from the trim_load testbench.]
 
 .. list-table::
    :header-rows: 1
@@ -473,41 +479,62 @@ register.
      - timing
    * - rst_n
      - in
-     - asynchronous reset, active low; both codes to 10000
-     - released with trim_clk idle
+     - asynchronous reset, active low; both codes to 100000
+     - low through the supply ramp; released while trim_clk is low, at
+       least 40 ns before the next rising edge (a release 1 to 10 ns after
+       a falling edge gives that)
    * - trim_clk
      - in
      - serial clock, rising edge active
-     - 10 MHz at most (the flow's constraint)
+     - 10 MHz at most, 50 % duty cycle, idle low between words
    * - trim_data
      - in
      - serial data, shifted in on a rising trim_clk with trim_load low
-     - changes on the falling edge
+     - launched 1 to 10 ns after the falling trim_clk
    * - trim_load
      - in
-     - high on a rising trim_clk copies the word to the codes
-     - changes on the falling edge
+     - high on a rising trim_clk copies a whole word to the codes
+     - launched 1 to 10 ns after the falling trim_clk
    * - span_code, v0_code
      - out
-     - 5 bits each, to the code pins
+     - 6 bits each, to the code pins
      - static between loads
 
-A word is ten bits, span_code[4] first and v0_code[0] last, followed by one
-clock with trim_load high. For the worked example above (span code 01100, V0
-code 10011) the column processor sends 0, 1, 1, 0, 0, 1, 0, 0, 1, 1 on ten
-rising edges of trim_clk with trim_load low, then raises trim_load for an
-eleventh edge. The logic testbench loads every code this way and checks the
-codes and a model of the taps (row logic_failures), and a second testbench
-checks the reset and that no output moves while trim_load is low. The cosim
-testbench runs the register in ngspice's d_cosim beside the whole circuit: after
-a power-up with rst_n low the codes are 10000, and after the word above the
-span moves by its four steps within 0.0035 % of span (tt; rows cosim_reset_span,
-cosim_reset_v0, cosim_load, cosim_step). The planted fault trim_bit_order, a
-shift that takes its bits in the wrong order, fails the logic testbench.
+A word is twelve bits, span_code[5] first and v0_code[0] last, followed by
+one clock with trim_load high. For example, span code 101100 (12 steps above
+mid-scale) and V0 code 011010 (6 steps below) go in as 1, 0, 1, 1, 0, 0, 0,
+1, 1, 0, 1, 0 on twelve rising edges of trim_clk with trim_load low, and
+trim_load is then raised for a thirteenth edge. A load edge is taken only
+when a whole word has come in since the last load edge or reset:
+
+.. list-table::
+   :header-rows: 1
+
+   * - before the load edge
+     - codes after it
+   * - no bit since the last load edge or reset
+     - unchanged
+   * - a short word (1 to 11 bits)
+     - unchanged
+   * - a long word (13 bits or more)
+     - the last twelve bits sent
+   * - any of these, with trim_data high or low on the load edge itself
+     - as above; trim_data is not used on a load edge
+
+The logic testbenches load every code this way, and check reset, short,
+long and back-to-back words and that no output moves away from a load edge
+or reset (row logic_failures). The planted faults trim_bit_order (a shift
+that takes its bits in the wrong order) and trim_short_word (a load taken
+after eleven bits) each fail them. The cosim testbench runs the register in
+ngspice's d_cosim beside the whole circuit (rows cosim_reset_span,
+cosim_reset_v0, cosim_load, cosim_step).
 
 The register is hardened by the kit's stock OpenROAD flow on sky130_fd_sc_hd
 (``python3 -m farl.flow_bench``, flow/), timed at the slow (ss, 100 C, 1.60 V)
 and fast (ff, -40 C, 1.95 V) corners with a 5 % derate and a 100 ns trim_clk.
+The fast Liberty view is at 1.95 V, under the 1.98 V supply limit, because
+the kit has none above it. The same bench runs the flow's KLayout DRC and
+the logic testbenches on the routed netlist with the kit's cell models.
 
 .. list-table::
    :header-rows: 1
@@ -515,21 +542,28 @@ and fast (ff, -40 C, 1.95 V) corners with a 5 % derate and a 100 ns trim_clk.
    * - figure
      - value
      - project row
-   * - routing violations
+   * - routing violations, KLayout DRC markers, antenna violations
+     - 0, 0, 0
+     - at most 0
+   * - unconstrained endpoints and ports
      - 0
      - at most 0
    * - worst setup slack, slow / fast
-     - 37.47 / 38.94 ns
+     - 37.52 / 38.99 ns
      - at least 0
    * - worst hold slack, slow / fast
-     - 0.85 / 0.23 ns
+     - 0.84 / 0.24 ns
      - at least 0
+   * - failed checks of the logic testbenches on the routed netlist
+     - 0
+     - at most 0
    * - block area (die), cell area
-     - 1,501 um2, 900 um2
+     - 2,310 um2, 1,338 um2
      - reported
 
-These figures are from the flow testbench in the CI run named under Results
-(flow record).
+These figures are from ``signoff sim signoff/farl.toml flow`` at commit
+c9183d7 (flow record). LVS of the routed block is open, since the flow's own
+LVS fails as installed, and the gate-level testbenches stand in for it.
 
 Model
 -----
