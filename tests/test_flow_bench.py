@@ -207,3 +207,11 @@ def test_drc_deck_on_one_thread():
 def test_drc_deck_threads_not_set_once_fails(text):
     with pytest.raises(bench.FlowError, match="threads"):
         bench.one_thread(text, "deck")
+
+
+def test_corner_order_does_not_change_the_worst(tmp_path):
+    report = finished_run(tmp_path) / bench.CORNER_REPORT
+    header, slow, fast = report.read_text().splitlines()
+    report.write_text("\n".join([header, fast, slow]) + "\n")
+    figures = bench.read_figures(tmp_path)
+    assert (figures["slack_slow_ns"], figures["hold_slack_fast_ns"]) == (37.4891, 0.2682)

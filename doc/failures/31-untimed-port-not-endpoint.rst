@@ -4,8 +4,8 @@ Untimed input not counted as an unconstrained endpoint
 **Seen.** In a scratch OpenSTA session on the routed register (an early run
 in build/scratch/flow0), trim_data's input delay was removed and
 ``check_setup -verbose -unconstrained_endpoints`` printed nothing, while the
-worst setup slack stayed near 39 ns. Read with no SDC at all, the block gave
-a worst slack of 1e39 ns.
+worst setup slack stayed near 39 ns. The routed block of a later run
+(build/scratch/flow1) read with no SDC at all gave a worst slack of 1e39 ns.
 
 **Cause.** An endpoint is unconstrained only when it has no required time.
 trim_data reaches shift[0] through the multiplexer that also feeds the flop
