@@ -20,7 +20,7 @@ module farl_trim (
     logic [3:0]      count;
     logic            whole;
 
-    // Bits since the last load edge, held at WORD, so a long word keeps its last twelve bits.
+    // Bits since the last load edge or reset, held at WORD so that a long word still loads.
     assign whole = count == 4'(WORD);
 
     // serial port
