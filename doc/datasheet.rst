@@ -562,7 +562,7 @@ the logic testbenches on the routed netlist with the kit's cell models.
      - reported
 
 These figures are from ``signoff sim signoff/farl.toml flow`` at commit
-c9183d7 (flow record). LVS of the routed block is open, since the flow's own
+4cf9205 (flow record). LVS of the routed block is open, since the flow's own
 LVS fails as installed, and the gate-level testbenches stand in for it.
 
 Model

@@ -106,7 +106,8 @@ check_setup writes nothing when everything is constrained, so corners.tcl
 closes the report with the line ``end of check_setup``, and the bench fails
 a report without it. A port left out of set_input_delay still leaves the
 other paths with their slack and gives no warning of its own: in a scratch
-OpenSTA session on the routed block of the run below, with trim_data's input
+OpenSTA session on the routed block of an earlier run with the same
+netlist (build/scratch/flow1), with trim_data's input
 delay deleted from its SDC, the slow corner's worst setup slack was
 37.81 ns, and check_setup listed trim_data as an input port missing
 set_input_delay, which the bench counts. The same block read with no SDC at
@@ -182,8 +183,9 @@ GDS with a 0.1 um met1 strip and two met2 shapes 0.1 um apart added by
 gdstk, the deck gave one m1.1 and one m2.2 marker (scratch folder
 build/scratch, drc_case.lyrdb, kept as a test case).
 
-The flow's ``make lvs`` fails as installed. On a copy of the run below
-(/tmp/reg_lvs) KLayout stopped while reading the platform's cell CDL, at
+The flow's ``make lvs`` fails as installed. On a copy of an earlier run at commit
+c9183d7, whose block is the same as the one below (/tmp/reg_lvs), KLayout
+stopped while reading the platform's cell CDL, at
 sky130_fd_sc_hd__macro_sparecell, with "Pin count mismatch between circuit
 definition and circuit call: 6 expected, got 7", before any comparison. In
 its place the gate-level run checks that the routed netlist does what the
@@ -253,11 +255,11 @@ Results
 -------
 
 The run below is ``signoff sim signoff/farl.toml flow --out
-build/scratch/flow`` at commit c9183d7, run folder
-build/scratch/flow/spec/flow/tt. The whole bench took 78 s (79 s for the
-command): 71 s for the flow on 2 threads, 6 s for the KLayout DRC on one
+build/scratch/flow`` at commit 4cf9205, run folder
+build/scratch/flow/spec/flow/tt. The whole bench took 80 s (80 s for the
+command): 72 s for the flow on 2 threads, 7 s for the KLayout DRC on one
 thread, and under a second for the gate-level testbenches. Of the flow's
-stages, the clock tree took 4 s, global routing with its repair 11 s,
+stages, the clock tree took 4 s, global routing with its repair 9 s,
 detailed routing 18 s, and each other stage one or two seconds.
 
 .. list-table::

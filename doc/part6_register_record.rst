@@ -315,7 +315,7 @@ fewer checks. In signoff/farl.toml the bench is the command bench logic with
 no_corners, and the project row logic_failures holds ``logic.failures`` at 0
 at tt alone, because logic runs once.
 
-The run of commit c9183d7, ``signoff sim signoff/farl.toml logic --corner tt
+The run of commit 4cf9205, ``signoff sim signoff/farl.toml logic --corner tt
 --out build/scratch/logic_tt``, gave failures = 0 and reset_failures = 0,
 with the pinned counts above, and logic_failures was met.
 
@@ -395,7 +395,7 @@ bare load still behave, so only the short-word checks see it.
 
 Both are [[fault]] entries in signoff/farl.toml with fails =
 "spec:logic_failures" and no build, since the bench compiles the RTL itself.
-Each patch applied to a scratch copy of commit c9183d7 with ``patch -p1``
+Each patch applied to a scratch copy of commit 4cf9205 with ``patch -p1``
 (after a clean ``--dry-run``), and ``signoff sim signoff/farl.toml logic
 --corner tt`` in that copy missed logic_failures (folders
 /tmp/reg_mut/sc_trim_bit_order and /tmp/reg_mut/sc_trim_short_word):
