@@ -9,7 +9,8 @@ from pathlib import Path
 
 from farl.ladder import TAPS
 from farl.measure import MeasureError, read_log, running_state
-from farl.trim_bench import SOURCE_OHMS, BenchError, bits, run_ngspice
+from farl.ngspice import BenchError, run_ngspice
+from farl.trim_bench import SOURCE_OHMS, bits
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "benches" / "logic" / "farl_trim_cosim.sv", ROOT / "rtl" / "farl_trim.sv"]

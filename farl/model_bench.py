@@ -10,7 +10,8 @@ import numpy as np
 
 from farl import record
 from farl.ladder import TAPS
-from farl.trim_bench import MID, TOP, BenchError, code_params, run_ngspice
+from farl.ngspice import BenchError, run_ngspice
+from farl.trim_bench import MID, TOP, code_params
 from farl.measure import (MeasureError, box_drift_ppm, column, read_log, read_table, running_state,
                           running_sweep, scale, tap_errors, worst)
 

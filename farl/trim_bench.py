@@ -2,13 +2,12 @@
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 from farl.ladder import TAPS
 from farl.measure import MeasureError, read_log, running_state
+from farl.ngspice import BenchError, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -28,10 +27,6 @@ SPAN_STEP_PCT = 0.270
 V0_STEP_PCT = 0.1956
 
 FIGURES = ("span_mv", "v0_mv", "va_v", "idd_ua")
-
-
-class BenchError(Exception):
-    """The bench can't give a figure, so the run is void."""
 
 
 def pick(measured_mv, target_mv, step_pct):
@@ -92,24 +87,6 @@ def trim_deck(header, netlist, span_code, v0_code, points):
         *(f"Xl{index} {tap} 0 farl_tapload" for index, tap in enumerate(TAPS, 1)),
         "",
         ".control", *control, ".endc", ".end", ""])
-
-
-def run_ngspice(folder, name, text):
-    """Write a deck into the folder and run it there; any error, a transient fallback for a failed
-    operating point, or a co-simulator file that ngspice could not open voids the run."""
-    (folder / name).write_text(text)
-    log = folder / (Path(name).stem + ".log")
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    body = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice {name} exited {result.returncode}, see {log}")
-    bad = [line for line in body.splitlines()
-           if re.search(r"\berror\b|Transient op started|no such vector|singular matrix|unable to open|"
-                        r"mismatched xspice", line, re.I)]
-    if bad:
-        raise BenchError(f"ngspice {name}: {bad[0].strip()}")
-    return log
 
 
 def read_point(log, name):
