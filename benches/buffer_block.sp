@@ -28,12 +28,12 @@ Iinj 0 out dc 0 ac 0
 XLADDER w_p043 w_p039 w_p017 out w_n097 w_n318 0 farl_ladder
 Itop 0 w_p043 dc {2u + unbalance}
 Ibottom w_n318 0 dc 2u
-XT1 w_p043 0 farl_tapload
-XT2 w_p039 0 farl_tapload
-XT3 w_p017 0 farl_tapload
-XT4 out 0 farl_tapload
-XT5 w_n097 0 farl_tapload
-XT6 w_n318 0 farl_tapload
+XT1 w_p043 0 farl_tapload_p043
+XT2 w_p039 0 farl_tapload_p039
+XT3 w_p017 0 farl_tapload_p017
+XT4 out 0 farl_tapload_0
+XT5 w_n097 0 farl_tapload_n097
+XT6 w_n318 0 farl_tapload_n318
 
 .control
 set num_threads=1

@@ -7,12 +7,12 @@ Rsrc src vdd 10
 
 * en high, both trim codes at mid-scale (10000), tied to the supply
 Xdut vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 vdd vdd 0 0 0 0 vdd 0 0 0 0 farl
-Xl1 w_p043 0 farl_tapload
-Xl2 w_p039 0 farl_tapload
-Xl3 w_p017 0 farl_tapload
-Xl4 w_0 0 farl_tapload
-Xl5 w_n097 0 farl_tapload
-Xl6 w_n318 0 farl_tapload
+Xl1 w_p043 0 farl_tapload_p043
+Xl2 w_p039 0 farl_tapload_p039
+Xl3 w_p017 0 farl_tapload_p017
+Xl4 w_0 0 farl_tapload_0
+Xl5 w_n097 0 farl_tapload_n097
+Xl6 w_n318 0 farl_tapload_n318
 
 * multiplier clock edge, up at 1 us and down at 6 us, behind 50 ohm
 Vkick kick 0 pwl(0 0 1u 0 1.001u 2.5 6u 2.5 6.001u 0)

@@ -12,12 +12,12 @@ Xbuf vdd 0 v0ref w_0 w_0 pg vdd farl_buffer
 Xen vdd 0 vdd en_b pg w_0 farl_enable
 Xspan vdd 0 pg nd vdd 0 0 0 0 farl_trim_span
 Xv0 vdd 0 pg v0ref vdd 0 0 0 0 farl_trim_v0
-Xl1 w_p043 0 farl_tapload
-Xl2 w_p039 0 farl_tapload
-Xl3 w_p017 0 farl_tapload
-Xl4 w_0 0 farl_tapload
-Xl5 w_n097 0 farl_tapload
-Xl6 w_n318 0 farl_tapload
+Xl1 w_p043 0 farl_tapload_p043
+Xl2 w_p039 0 farl_tapload_p039
+Xl3 w_p017 0 farl_tapload_p017
+Xl4 w_0 0 farl_tapload_0
+Xl5 w_n097 0 farl_tapload_n097
+Xl6 w_n318 0 farl_tapload_n318
 
 * Middlebrook probe, voltage then current injection, amplifier side pg_amp
 Vprobe pg pg_amp dc 0 ac 1

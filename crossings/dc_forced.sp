@@ -21,12 +21,12 @@ Vshift v0ref_forced v0ref dc 0
 Iboost_top 0 w_p043 dc 0
 Iboost_bottom w_n318 0 dc 0
 
-Xl1 w_p043 0 farl_tapload
-Xl2 w_p039 0 farl_tapload
-Xl3 w_p017 0 farl_tapload
-Xl4 w_0 0 farl_tapload
-Xl5 w_n097 0 farl_tapload
-Xl6 w_n318 0 farl_tapload
+Xl1 w_p043 0 farl_tapload_p043
+Xl2 w_p039 0 farl_tapload_p039
+Xl3 w_p017 0 farl_tapload_p017
+Xl4 w_0 0 farl_tapload_0
+Xl5 w_n097 0 farl_tapload_n097
+Xl6 w_n318 0 farl_tapload_n318
 
 * parameter values for the control block
 Vv0_pct v0_pct 0 {v0_pct}

@@ -10,6 +10,7 @@ from pathlib import Path
 from farl.ladder import TAPS
 from farl.measure import MeasureError, read_log, running_state
 from farl.ngspice import BenchError, run_ngspice
+from farl.tapload import load_name
 from farl.trim_bench import SOURCE_OHMS, bits
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -109,7 +110,7 @@ def deck(header, netlist, vdd, vvp):
         f"Rsrc src vdd {SOURCE_OHMS}",
         "* en tied high; the codes come from the register",
         "Xdut vdd 0 " + " ".join(TAPS) + " vdd " + " ".join(codes) + " farl",
-        *(f"Xl{index} {tap} 0 farl_tapload" for index, tap in enumerate(TAPS, 1)),
+        *(f"Xl{index} {tap} 0 {load_name(tap)}" for index, tap in enumerate(TAPS, 1)),
         "",
         "* the column processor's serial port, behind its driver's resistance",
         *sources,

@@ -11,6 +11,7 @@ import numpy as np
 from farl import record
 from farl.ladder import TAPS
 from farl.ngspice import BenchError, run_ngspice
+from farl.tapload import load_name
 from farl.trim_bench import MID, TOP, code_params
 from farl.measure import (MeasureError, box_drift_ppm, column, read_log, read_table, running_state,
                           running_sweep, scale, tap_errors, worst)
@@ -71,7 +72,7 @@ def _sweeps(vdd, prefix):
 
 def transistor_deck(header, netlist, vdd):
     loads = [f"Iload_{tap} {tap} 0 dc 0" for tap in TAPS]
-    tapload = [f"Xl{index} {tap} 0 farl_tapload" for index, tap in enumerate(TAPS, 1)]
+    tapload = [f"Xl{index} {tap} 0 {load_name(tap)}" for index, tap in enumerate(TAPS, 1)]
     control = ["set num_threads=1", "set numdgt=10", "set wr_singlescale", "set wr_vecnames",
                f"option temp={TNOM}", "op", *_print_op("")]
 

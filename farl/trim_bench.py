@@ -8,6 +8,7 @@ from pathlib import Path
 from farl.ladder import TAPS
 from farl.measure import MeasureError, read_log, running_state
 from farl.ngspice import BenchError, run_ngspice
+from farl.tapload import load_name
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -84,7 +85,7 @@ def trim_deck(header, netlist, span_code, v0_code, points):
         f"Rsrc src vdd {SOURCE_OHMS}",
         "Xdut vdd 0 " + " ".join(TAPS) + " vdd " + " ".join(pins) + " farl",
         *(f"E{pin} {pin} 0 vdd 0 {{{pin}}}" for pin in pins),
-        *(f"Xl{index} {tap} 0 farl_tapload" for index, tap in enumerate(TAPS, 1)),
+        *(f"Xl{index} {tap} 0 {load_name(tap)}" for index, tap in enumerate(TAPS, 1)),
         "",
         ".control", *control, ".endc", ".end", ""])
 
