@@ -63,8 +63,8 @@ def _print_point(name):
 
 def trim_deck(header, netlist, span_code, v0_code, points):
     """Operating points at mid-scale, then at the given code pair, each (name, temperature,
-    supply). The code pins follow vdd or vss through a controlled source of gain 1 or 0, and the
-    new codes come in by alterparam and reset, which keep the sample's mismatch."""
+    supply), then at mid-scale again. The code pins follow vdd or vss through a controlled source
+    of gain 1 or 0, and the codes change by alterparam and reset, which keep the sample's mismatch."""
     pins = [f"span_b{bit}" for bit in reversed(range(BITS))] + [f"v0_b{bit}" for bit in reversed(range(BITS))]
     mid, picked = code_params(MID, MID), code_params(span_code, v0_code)
     control = ["set num_threads=1", "set numdgt=10",
@@ -73,6 +73,11 @@ def trim_deck(header, netlist, span_code, v0_code, points):
         control += [f"alterparam {pin}={picked[pin]}" for pin in pins] + ["reset"]
     for name, temp, vdd in points:
         control += [f"option temp={temp:g}", f"alter vsrc dc={vdd:g}", "op", *_print_point(name)]
+
+    # back to mid-scale through one more reset, so the same-sample guard covers the resets
+    if points:
+        control += [f"alterparam {pin}={mid[pin]}" for pin in pins] + ["reset"]
+        control += [f"option temp={TRIM_TEMP:g}", f"alter vsrc dc={TRIM_VDD:g}", "op", *_print_point("back_at_mid")]
     return "\n".join([
         "FARL trim, one code pair",
         f".include {header}",
@@ -112,13 +117,15 @@ def run(folder, header, netlist, corner_temp, corner_vdd):
     log = run_ngspice(folder, "trimmed.sp", trim_deck(header, netlist, span_code, v0_code, points))
     trimmed, corner = read_point(log, "at_trim"), read_point(log, "at_corner")
 
-    # Both decks carry the same header and netlist, so ngspice draws the same mismatch in each.
-    # The second deck's mid-scale point shows it.
-    again = read_point(log, "at_mid")
-    for figure in ("span_mv", "v0_mv"):
-        if abs(again[figure] - mid[figure]) > 1e-6 * abs(mid[figure]):
-            raise BenchError(f"the second deck's mid-scale {figure} is {again[figure]:.6f}, "
-                             f"not {mid[figure]:.6f}: the sample changed between decks")
+    # Both decks carry the same header and netlist, so ngspice draws the same mismatch in each,
+    # and alterparam with reset keeps it. The second deck's mid-scale points before its first
+    # reset and after its last one show both.
+    for name, where in (("at_mid", "before its first reset"), ("back_at_mid", "after its last reset")):
+        again = read_point(log, name)
+        for figure in ("span_mv", "v0_mv"):
+            if abs(again[figure] - mid[figure]) > 1e-6 * abs(mid[figure]):
+                raise BenchError(f"the second deck's mid-scale {figure} {where} is {again[figure]:.6f}, "
+                                 f"not {mid[figure]:.6f}: the sample changed")
     return {"span_mid_mv": mid["span_mv"], "v0_mid_mv": mid["v0_mv"],
             "span_code": span_code, "v0_code": v0_code,
             "span_trim_mv": trimmed["span_mv"], "v0_trim_mv": trimmed["v0_mv"],

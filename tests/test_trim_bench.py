@@ -52,6 +52,53 @@ def test_deck_ties_every_code_pin_and_keeps_the_sample():
     assert lines.index("reset") < lines.index("print at_trim_span_mv")
 
 
+def test_deck_loads_each_tap_with_its_own_load():
+    lines = bench.trim_deck("header.sp", "netlist.sp", 3, 29, [("at_trim", 27, 1.8)]).splitlines()
+    assert "Xl1 w_p043 0 farl_tapload_p043" in lines and "Xl6 w_n318 0 farl_tapload_n318" in lines
+
+
+def test_deck_checks_the_sample_after_its_last_reset():
+    lines = bench.trim_deck("header.sp", "netlist.sp", 3, 29, [("at_trim", 27, 1.8), ("at_corner", -20, 1.62)])
+    lines = lines.splitlines()
+    last_reset = len(lines) - 1 - lines[::-1].index("reset")
+    assert lines.count("reset") == 2
+    assert last_reset > lines.index("print at_corner_span_mv")
+    assert last_reset < lines.index("print back_at_mid_span_mv")
+    # the codes go back to mid-scale before that reset, and the trim's own point follows it
+    between = lines[lines.index("print at_corner_v0_mv"):last_reset]
+    assert "alterparam span_b4=1" in between and "alterparam v0_b0=0" in between
+    after = lines[last_reset:]
+    assert "option temp=27" in after and "alter vsrc dc=1.8" in after and "op" in after
+
+
+# the same-sample guard
+
+def fake_runs(monkeypatch, mid, again, back):
+    """Stands in for ngspice: the first deck gives mid, the second gives its points."""
+    def run(folder, name, text):
+        log = folder / (name.removesuffix(".sp") + ".log")
+        if name == "mid.sp":
+            log.write_text(log_text("at_mid", span=mid))
+        else:
+            log.write_text(log_text("at_mid", span=again) + log_text("at_trim", span=400.1) +
+                           log_text("at_corner", span=399.5) + log_text("back_at_mid", span=back))
+        return log
+    monkeypatch.setattr(bench, "run_ngspice", run)
+
+
+def test_same_sample_passes(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, 402.6, 402.6, 402.6)
+    figures = bench.run(tmp_path, "header.sp", "netlist.sp", -20, 1.62)
+    assert figures["span_trim_mv"] == pytest.approx(400.1) and figures["span_code"] < bench.MID
+
+
+@pytest.mark.parametrize("again, back", [(402.6, 402.7), (402.7, 402.6)])
+def test_changed_sample_fails(tmp_path, monkeypatch, again, back):
+    fake_runs(monkeypatch, 402.6, again, back)
+    with pytest.raises(bench.BenchError, match="sample changed"):
+        bench.run(tmp_path, "header.sp", "netlist.sp", -20, 1.62)
+
+
 # reading a point
 
 def log_text(name, span=402.6, v0=900.9, va=0.718, idd=71.8):
