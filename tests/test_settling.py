@@ -44,6 +44,15 @@ def test_psrr_hf_band_ends_count():
     assert rejection == pytest.approx(-20 * np.log10(np.abs(1e-3 * (1 + 1j * 100))), abs=0.05)
 
 
+def test_psrr_hf_band_start_counts():
+    # rejection rising with frequency is worst at 100 kHz, taken between sweep points
+    freq = np.logspace(0, 8, 33)
+    h = 1e-3 / (1 + 1j * freq / 1e3)
+    rejection, at = worst_psrr_db(freq, h)
+    assert at == pytest.approx(1e5)
+    assert rejection == pytest.approx(-20 * np.log10(np.abs(1e-3 / (1 + 1j * 100))), abs=0.05)
+
+
 def test_psrr_hf_short_sweep_fails():
     freq = np.logspace(0, 6, 61)
     with pytest.raises(MeasureError):
@@ -131,20 +140,42 @@ def test_cli_kick(tmp_path, slow_first):
     assert found["kick_settle_n318_ns"] == pytest.approx(found["kick_settle_ns"])
 
 
-def test_cli_step(tmp_path):
-    # the same waveform on the step bench's 20 us phases
+def step_cli(tmp_path, up, down):
+    """The step bench's 20 us phases, w_0 moved by (mV, tau in us) at the up edge and at the down one."""
     t = np.arange(0, 45e-6 + 0.5e-9, 2e-9)
     taps = steady(t)
-    taps["w_0"] += decay(t, 5e-6, 20e-3, 1e-6) - decay(t, 25e-6, 6e-3, 1e-6)
+    taps["w_0"] += decay(t, 5e-6, up[0] * 1e-3, up[1] * 1e-6) - decay(t, 25e-6, down[0] * 1e-3, down[1] * 1e-6)
     (tmp_path / "run.log").write_text(run_log((5, 25), 20))
     write_table(tmp_path / "step.dat", ["time", "vsrc"] + TAPS, [t, np.full_like(t, 1.8)] + [taps[tap] for tap in TAPS])
     done = run_cli("step", tmp_path)
     assert done.returncode == 0, done.stderr
-    found = figures(done.stdout)
+    return figures(done.stdout)
+
+
+def test_cli_step(tmp_path):
+    found = step_cli(tmp_path, (20, 1), (6, 1))
     assert found["step_span_mv"] == pytest.approx(20.0, rel=1e-4)
     assert found["step_settle_us"] == pytest.approx(np.log(20 / 0.4), abs=0.01)
     assert found["step_down_span_mv"] == pytest.approx(6.0, rel=1e-4)
     assert found["step_down_settle_us"] == pytest.approx(np.log(6 / 0.4), abs=0.01)
+
+
+def test_cli_step_down_edge_worse(tmp_path):
+    found = step_cli(tmp_path, (6, 1), (20, 1))
+    assert found["step_span_mv"] == pytest.approx(20.0, rel=1e-4)
+    assert found["step_settle_us"] == pytest.approx(np.log(20 / 0.4), abs=0.01)
+    assert found["step_up_span_mv"] == pytest.approx(6.0, rel=1e-4)
+    assert found["step_up_settle_us"] == pytest.approx(np.log(6 / 0.4), abs=0.01)
+
+
+@pytest.mark.parametrize("slow_edge", ["up", "down"])
+def test_cli_step_picks_each_figure_on_its_own_edge(tmp_path, slow_edge):
+    # one edge moves the span more but settles sooner (20 mV, 0.2 us), the other the reverse (6 mV, 2 us)
+    fast, slow = (20, 0.2), (6, 2)
+    found = step_cli(tmp_path, slow if slow_edge == "up" else fast, fast if slow_edge == "up" else slow)
+    assert found["step_span_mv"] == pytest.approx(20.0, rel=1e-4)
+    assert found["step_settle_us"] == pytest.approx(2 * np.log(6 / 0.4), abs=0.01)
+    assert found[f"step_{slow_edge}_settle_us"] == pytest.approx(found["step_settle_us"])
 
 
 def test_cli_step_garbled_fails(tmp_path):
