@@ -11,9 +11,15 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = ["farl", "farl_core"]
 OUTPUT = ROOT / "doc" / "results.rst"
 
-MODEL_ROWS = {"model_agree", "model_drift", "model_tap", "zc_shift"}
-SOURCE = {
-    "farl": "extracted core, schematic start-up and buffer",
+# what each row was judged on, by the bench that gives its figure, else by its configuration
+BENCH_SOURCE = {
+    "model": "model against extracted core",
+    "logic": "Icarus, RTL",
+    "flow": "OpenROAD, sky130hd",
+    "cosim": "extracted core and register in d_cosim",
+}
+CONFIG_SOURCE = {
+    "farl": "extracted core, schematic start-up, buffer, enable and trim DACs",
     "farl_core": "extracted core alone",
 }
 
@@ -52,6 +58,13 @@ def read_report(run):
     if not path.is_file():
         raise ResultsError(f"{path} is missing")
     return json.loads(path.read_text())
+
+
+def source(config, row):
+    figure = row.get("figure", "")
+    if "." not in figure:
+        raise ResultsError(f"the row {row.get('name')} names no bench in its figure {figure!r}")
+    return BENCH_SOURCE.get(figure.split(".")[0], CONFIG_SOURCE[config])
 
 
 def number(value):
@@ -104,11 +117,11 @@ def table(runs, label):
             if name not in values:
                 raise ResultsError(f"{runs[config]} has no figure for the row {name}")
             shown, corners, state = summary(row, values[name])
-            source = "model against " + SOURCE[config] if name in MODEL_ROWS else SOURCE[config]
+            judged_on = source(config, row)
             if row.get("samples"):
-                source += f", {row['samples']} samples, {row.get('statistic', 'every sample')}"
+                judged_on += f", {row['samples']} samples, {row.get('statistic', 'every sample')}"
             lines += [f"   * - {name}", f"     - {limit_text(row)}", f"     - {shown}", f"     - {row.get('unit', '')}",
-                      f"     - {corners}", f"     - {source}", f"     - {state}"]
+                      f"     - {corners}", f"     - {judged_on}", f"     - {state}"]
 
     report = read_report(runs["farl_core"])
     area = report.get("figures", {}).get("farl_core.area_um2")
