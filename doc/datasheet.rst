@@ -50,7 +50,7 @@ Pins
    * - w_0
      - 0
      - 0.9000
-     - 0.044
+     - 0.0286
    * - w_n097
      - -0.096532
      - 0.7787
@@ -67,6 +67,10 @@ Pins
      - ground
      - 0
      -
+
+The output resistances are the fitted model card's values at tt (ro_p043 to
+ro_n318 in model/farl_model_tt.inc, fitted by ``make model`` and committed in
+9ac8a9d).
 
 The taps other than w_0 are points on the ladder, so they must drive gates only.
 A DC load of 20 nA on w_n318 moves it by 4 mV. Each tap was simulated with 1 pF
@@ -149,7 +153,8 @@ Layout
 .. image:: farl_core_layout.png
 
 The drawn core (bandgap core, error amplifier, mirrors and ladder) is
-333.7 x 662.8 um, and signoff reports farl_core.area_um2 = 221,414 um2. The
+338.2 x 674.8 um as ``make layout`` prints it, and signoff reports
+farl_core.area_um2 = 228,289 um2 in the run named under Results. The
 start-up and the V0 buffer stay schematic, so they are not in that figure.
 The layout and its matching are described in the layout document.
 
@@ -369,9 +374,11 @@ under Results (every code of one DAC with the other at mid-scale, each step in
 
 Code 11111 is only 15 steps above mid-scale, so V0's upper end can reach +3 %
 with steps of at most 0.2 % only if every step is exactly 0.2 %. The row v0_hi
-stays open in ``signoff/pending`` (trim record). At ss_cold and ff_hot the steps
-are 13 % smaller and 11 % larger, because the DACs' feed is a narrow device
-and the core unit a wide one. The trimmed rows below include that.
+stays open in ``signoff/pending`` (trim record). At ss_cold and ff_hot the span
+step is 13 % smaller and 11 % larger than at tt, and the V0 step 5 % smaller
+and 4 % larger (trim record, mean steps of run b4), because the DACs' feed is a
+narrow device and the core unit a wide one. The trimmed rows below include
+that.
 
 To trim a part, measure its span and V0 at 27 C and 1.8 V with both codes at
 mid-scale, then move each code by the rounded ratio of its error to its step.
@@ -557,8 +564,9 @@ corner's own supply, fits s0, a, b (and v00, v0a, v0b) through -20, 32.5 and
 resistance from a small load current (20 nA on the ladder taps, 1 uA on w_0).
 ks and kv, the relative change a code step, come from both trims at codes 0
 and 31 at 27 C; the DACs are linear in the code (see Trim and enable).
-It then runs the compiled model in ngspice at the same 36 other points (12
-temperatures at three supplies) and prints the model's worst span error, the
+It then runs the compiled model in ngspice at the same other points, 12
+temperatures at each supply: 36 points at tt, and 24 at ss_cold and ff_hot,
+whose own supply is one of the two ends. It prints the model's worst span error, the
 gap between the model's and the transistors' box drift, the model's worst tap
 error at 27 C and the record's zero-crossing shift.
 

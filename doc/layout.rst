@@ -135,4 +135,6 @@ from Rv0's and the ladder's ends. R0 is the tightest, 9.1 ohm against its
 12.3 kOhm, in the report that ``make layout`` prints at commit 1054250.
 
 Extraction is capacitance only. The extracted netlist keeps one device per
-unit (859 devices, no m), so every unit draws its own mismatch.
+unit (916 devices, no m), so every unit draws its own mismatch. The count is
+from the extracted netlist of ``signoff sim signoff/farl.toml kick --corner tt``
+at commit 2dec6ac (run build/scratch/kick).

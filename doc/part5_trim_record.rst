@@ -128,8 +128,8 @@ w_n318 stays above 0.45 V at ff_hot with the span at 11111 and V0 at 00000.
 
 The steps are judged at tt, where they are made. At the other corners the feed
 carries more or less than its share against the core unit, because the feed is
-a narrow device and the core unit a wide one, so the step moves by -13 % to
-+11 %. The trim bench picks codes at 27 C and 1.8 V with the known step of tt
+a narrow device and the core unit a wide one, so the span step moves by -13 %
+to +11 % and the V0 step by -5 % to +4 % (mean steps in the table). The trim bench picks codes at 27 C and 1.8 V with the known step of tt
 (0.270 % and 0.1956 %), and its rows include that error.
 
 Mid-scale against the circuit without DACs (dc bench without the two DAC

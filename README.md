@@ -75,44 +75,6 @@ The core unit is a pfet_01v8_lvt w=8 l=20 on pg, 0.68 uA at typical. Every
 mirror ratio in the design is a count of units. The gm/ID tables behind the
 sizes are in `design/gmid/`, swept by `farl/gmid.py`.
 
-## Layout
-
-![farl_core](doc/farl_core_layout.png)
-
-`layout/farl_core.py` draws farl_core with gdstk into build/gds/farl_core.gds
-(`make layout`). The picture comes from `$PYTHON_EXE layout/picture.py`, where
-`$PYTHON_EXE` names the Python interpreter that ships with the EDA tools and has
-KLayout's `klayout` module (the packages from requirements.txt do not include it). The
-transistors sit in rows between two channels of met2 tracks, and every net has a
-met3 bus at the right. Matched groups are interleaved with a dummy at each end
-of a row: M1 and M2 in two-dimensional common centroid, the pair and its loads,
-Ndio, Nsnk and Nfeed, Psrc and Pdio. The nine pnp are the kit's own cell, Q1 at
-the centre of eight Q2 with a ring of dummies. The ladder and the core resistors
-(R1a, R1b, R0, Rv0) are two arrays of one unit, each string walking round the
-array's centre with a ring of dummies.
-
-Every link between units of every string is the same met2 bar, so wire
-resistance scales all units alike. Extraction is capacitance only, so the
-script prints each string's link and end wiring resistance from the drawn
-squares and the kit's sheet and contact values (`tests/test_links.py` bounds
-them). doc/layout.rst gives the arrays and their centroids.
-
-| string | units | link per unit (ohm) | end wiring (ohm) | end wiring / string |
-|---|---|---|---|---|
-| r1a | 92 | 2.113 | 11.7 | 0.0103% |
-| r0 | 10 | 2.113 | 9.2 | 0.0743% |
-| r1b | 92 | 2.113 | 10.5 | 0.0093% |
-| rv0 | 136 | 2.113 | 45.6 | 0.0272% |
-| ladder | 184 | 2.113 | 60.8 | 0.0268% |
-
-farl_core is 338.2 x 674.8 um, and signoff reports farl_core.area_um2 = 228,289
-um2 in the CI run named under Results, which also printed the link table above.
-Only its twelve ports run to the top edge with a label. The buses are ordered so
-that vss shields stand between the nets that follow the supply and the quiet
-ones, and va and vb have the same neighbours (doc/layout.rst). The extracted
-netlist keeps one device per unit: 916 devices, none with m (680 res_high_po
-units with their dummies, 25 pnp, the MIM and 210 transistors).
-
 ## Results
 
 Main figures from `.ci/run` on a clean clone of commit 0d5b565 on 2026-12-23,
@@ -131,7 +93,7 @@ enable switches and trim DACs as schematic.
 | psrr_100k (stretch) | at least 30 dB | 41.5 dB | ss_cold | extracted core |
 | snr, 10 Hz to 1 MHz (estimate from .noise) | at least 60 dB | 67.8 dB | ss_cold | extracted core |
 | startup | at most 50 us | 24.9 us | ss_cold, 10 us ramp, -20 C | extracted core |
-| idd | at most 120 uA | 72.3 uA | tt | extracted core |
+| idd, judged at tt | at most 120 uA | 72.3 uA | tt | extracted core |
 | model_agree | at most 0.3 % | 0.0100 % | ss_cold | model against extracted core |
 | psrr_hf, 100 kHz to 10 MHz (project) | at least 20 dB | 24.9 dB | ss_cold | extracted core |
 | step_span, 50 mV supply step (project) | at most 8 mV | 2.26 mV | ss_cold | extracted core |
@@ -183,8 +145,48 @@ The project needs the sign-off command `signoff` (`signoff help`), ngspice 45,
 Icarus Verilog 13, OpenVAF, Magic, Netgen, KLayout, OpenROAD, Yosys, the
 OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A kit under
 `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed
-off. What is still open (two project rows, a listed test miss and a project aim) is listed in
+off. What is still open (two project rows, listed test misses and a project aim) is listed in
 `signoff/pending`, which CI prints.
+
+## Layout
+
+![farl_core](doc/farl_core_layout.png)
+
+`layout/farl_core.py` draws farl_core with gdstk into build/gds/farl_core.gds
+(`make layout`). The picture comes from `$PYTHON_EXE layout/picture.py`, where
+`$PYTHON_EXE` names the Python interpreter that ships with the EDA tools and has
+KLayout's `klayout` module (the packages from requirements.txt do not include it). The
+transistors sit in rows between two channels of met2 tracks, and every net has a
+met3 bus at the right. Matched groups are interleaved with a dummy at each end
+of a row: M1 and M2 in two-dimensional common centroid, the pair and its loads,
+Ndio, Nsnk and Nfeed, Psrc and Pdio. The nine pnp are the kit's own cell, Q1 at
+the centre of eight Q2 with a ring of dummies. The ladder and the core resistors
+(R1a, R1b, R0, Rv0) are two arrays of one unit, each string walking round the
+array's centre with a ring of dummies.
+
+Every link between units of every string is the same met2 bar, so wire
+resistance scales all units alike. Extraction is capacitance only, so the
+script prints each string's link and end wiring resistance from the drawn
+squares and the kit's sheet and contact values (`tests/test_links.py` bounds
+them). doc/layout.rst gives the arrays and their centroids.
+
+| string | units | link per unit (ohm) | end wiring (ohm) | end wiring / string |
+|---|---|---|---|---|
+| r1a | 92 | 2.113 | 11.7 | 0.0103% |
+| r0 | 10 | 2.113 | 9.2 | 0.0743% |
+| r1b | 92 | 2.113 | 10.5 | 0.0093% |
+| rv0 | 136 | 2.113 | 45.6 | 0.0272% |
+| ladder | 184 | 2.113 | 60.8 | 0.0268% |
+
+farl_core is 338.2 x 674.8 um, and signoff reports farl_core.area_um2 = 228,289
+um2 in the CI run named under Results, which also printed the link table above.
+Only its twelve ports run to the top edge with a label. The buses are ordered so
+that vss shields stand between the nets that follow the supply and the quiet
+ones, and va and vb have the same neighbours (doc/layout.rst). The extracted
+netlist keeps one device per unit: 916 devices, none with m (680 res_high_po
+units with their dummies, 25 pnp, the MIM and 210 transistors).
+
+## Folders
 
 | folder | contents |
 |---|---|
@@ -192,9 +194,9 @@ off. What is still open (two project rows, a listed test miss and a project aim)
 | layout/ | the gdstk script of farl_core and the picture's generator |
 | rtl/ | the trim register, SystemVerilog |
 | flow/ | the register's ORFS configuration, SDC and flow hooks |
-| benches/ | ngspice decks, one for each row, the tap load (1 pF of nfet_01v8 gates), and the register's Icarus testbenches in logic/ |
+| benches/ | ngspice decks, one for each row, each tap's load (at least 1 pF of nfet_01v8 gates over the tap's range), and the register's Icarus testbenches in logic/ |
 | crossings/ | the crossings configuration and its forced dc bench |
-| farl/ | gm/ID sweep, ladder generator, Banba sweep for n1 and n0, measurements, model bench, trim, logic and flow benches, record, datasheet plots and table |
+| farl/ | gm/ID sweep, ladder generator, Banba sweep for n1 and n0, measurements, the ngspice runner, tap load measurement, model bench, trim, logic and flow benches, record, datasheet plots and table |
 | model/ | the Verilog-A model and its fitted parameter cards, one a corner (generated by `make model`) |
 | signoff/ | farl.toml and farl_core.toml, the locked limits, pending |
 | tests/ | pytest; written inputs in cases/, planted faults in faults/ |
