@@ -37,10 +37,3 @@ XM2 vss in vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=6.7 ad=3.045 as=3.045 pd=21.
 XM1 vss in vss vss sky130_fd_pr__nfet_01v8 w=16.8 l=6.7 ad=4.872 as=4.872 pd=34.18 ps=34.18
 XM2 vss in vss vss sky130_fd_pr__nfet_01v8 w=16.8 l=6.7 ad=4.872 as=4.872 pd=34.18 ps=34.18
 .ends farl_tapload_n318
-
-* The old single load, 1.0 pF at 0.9 V but 0.60 pF at 0.45 V (ss_cold). Only benches/trim_steps.sp
-* still uses it, for operating points alone, where the load draws nothing.
-.subckt farl_tapload in vss
-XM1 vss in vss vss sky130_fd_pr__nfet_01v8 w=10 l=6.7 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM2 vss in vss vss sky130_fd_pr__nfet_01v8 w=10 l=6.7 ad=2.9 as=2.9 pd=20.58 ps=20.58
-.ends farl_tapload

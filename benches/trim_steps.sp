@@ -16,12 +16,12 @@ Vsrc src 0 {vdd}
 Rsrc src vdd 10
 
 Xdut vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 vdd b5 b4 b3 b2 b1 b0 b5 b4 b3 b2 b1 b0 farl
-Xl1 w_p043 0 farl_tapload
-Xl2 w_p039 0 farl_tapload
-Xl3 w_p017 0 farl_tapload
-Xl4 w_0 0 farl_tapload
-Xl5 w_n097 0 farl_tapload
-Xl6 w_n318 0 farl_tapload
+Xl1 w_p043 0 farl_tapload_p043
+Xl2 w_p039 0 farl_tapload_p039
+Xl3 w_p017 0 farl_tapload_p017
+Xl4 w_0 0 farl_tapload_0
+Xl5 w_n097 0 farl_tapload_n097
+Xl6 w_n318 0 farl_tapload_n318
 
 .control
 set num_threads=1

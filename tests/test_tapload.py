@@ -11,9 +11,8 @@ LEAST_PF = (1.00, 1.05)
 
 LOAD_LINE = re.compile(r"^X\w+ (\w+) 0 (farl_tapload\w*)\s*$", re.M)
 
-# decks another change owns; each stays in as a listed miss until its load lines move
-MISSES = {"benches/trim_steps.sp": "its code ties are being changed to six bits elsewhere, and its load lines "
-                                   "with them (signoff/pending)"}
+# decks whose load lines are not yet each tap's own load; each stays in as a listed miss
+MISSES = {}
 
 
 @pytest.fixture(scope="module")
