@@ -47,12 +47,13 @@ def test_each_load_holds_a_picofarad_over_its_range(corner_runs, tap):
     assert LEAST_PF[0] <= least[2] <= LEAST_PF[1], f"{tap}: least {least[2]:.4f} pF at {least[1]:.3f} V, {least[0]}"
 
 
-def test_old_load_is_short_at_w_n318(tmp_path):
-    # the measurement sees the gate's voltage dependence: the old load is 1 pF at 0.9 V only
+def test_narrow_load_is_short_at_w_n318(tmp_path):
+    # the measurement sees the gate's voltage dependence: w_0's load (w=10.2, about the old single
+    # load) is 1 pF near 0.9 V only
     corner = tapload.corners()["ss_cold"]
-    found = tapload.measure(tmp_path, corner, {"w_0": "farl_tapload", "w_n318": "farl_tapload"})
+    found = tapload.measure(tmp_path, corner, {"w_0": "farl_tapload_0", "w_n318": "farl_tapload_0"})
     assert min(pf for _, pf in found["w_n318"]) < 0.65
-    assert min(pf for _, pf in found["w_0"]) == pytest.approx(1.0, abs=0.02)
+    assert min(pf for _, pf in found["w_0"]) == pytest.approx(1.02, abs=0.02)
 
 
 def test_missing_load_voids_the_run(tmp_path):
