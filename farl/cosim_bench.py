@@ -11,18 +11,14 @@ from farl.ladder import TAPS
 from farl.measure import MeasureError, read_log, running_state
 from farl.ngspice import BenchError, run_ngspice
 from farl.tapload import load_name
-from farl.trim_bench import SOURCE_OHMS, bits
+from farl.trim_bench import BITS, SOURCE_OHMS, bits, read_point, trim_deck
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "benches" / "logic" / "farl_trim_cosim.sv", ROOT / "rtl" / "farl_trim.sv"]
 
-# the code steps at tt (trim_steps bench), in % of the mid-scale value
-SPAN_STEP_PCT = 0.2698
-V0_STEP_PCT = 0.1956
-
 # the code shifted in, the datasheet's example
-SPAN_CODE = 12
-V0_CODE = 19
+SPAN_CODE = 24
+V0_CODE = 38
 
 # timing, in us: supply ramp, reset release, the serial word, windows for the settled taps
 # The transient's largest step is a tenth of the clock, so that no data edge is read at a clock edge.
@@ -41,7 +37,7 @@ PIN_FARADS = 20e-15
 
 
 def serial_word(span_code, v0_code):
-    """The ten bits on trim_data, span MSB first."""
+    """The twelve bits on trim_data, span MSB first."""
     return bits(span_code) + bits(v0_code)
 
 
@@ -59,18 +55,18 @@ def pwl(points, vdd):
 
 def stimulus(span_code, v0_code):
     """Edges of rst_n, trim_clk, trim_data and trim_load: reset until RESET_US, then the word from
-    WORD_US with data changing half a clock ahead of each rising edge, then one edge with the load
-    high."""
+    WORD_US with data and load launched a quarter clock after each falling edge, as the register's
+    input window asks, then one edge with the load high."""
     period = CLOCK_NS * 1e-9
     start = WORD_US * 1e-6
     clock, data, load = [], [], []
     for index, bit in enumerate(serial_word(span_code, v0_code)):
         rise = start + (index + 1) * period
-        data.append((rise - period / 2, bit))
+        data.append((rise - period / 4, bit))
         clock += [(rise, 1), (rise + period / 2, 0)]
     rise = start + (len(serial_word(span_code, v0_code)) + 1) * period
-    load = [(rise - period / 2, 1), (rise + period / 2, 0)]
-    data.append((rise + period / 2, 0))
+    load = [(rise - period / 4, 1), (rise + period * 3 / 4, 0)]
+    data.append((rise - period / 4, 0))
     clock += [(rise, 1), (rise + period / 2, 0)]
     return {"rst_n": [(RESET_US * 1e-6, 1)], "trim_clk": clock, "trim_data": data, "trim_load": load}
 
@@ -79,7 +75,7 @@ def deck(header, netlist, vdd, vvp):
     """The whole deck; vvp is the compiled register, named relative to the run folder because
     ngspice lowercases every path it reads from a netlist."""
     pins = ["rst_n", "trim_clk", "trim_data", "trim_load"]
-    codes = [f"span_b{bit}" for bit in reversed(range(5))] + [f"v0_b{bit}" for bit in reversed(range(5))]
+    codes = [f"span_b{bit}" for bit in reversed(range(BITS))] + [f"v0_b{bit}" for bit in reversed(range(BITS))]
     edges = stimulus(SPAN_CODE, V0_CODE)
     sources = []
     for pin in pins:
@@ -128,9 +124,9 @@ def deck(header, netlist, vdd, vvp):
 
 
 def code_of(values, prefix, name, vdd):
-    """The code the register drives, from its ten pin voltages; a pin between the rails fails."""
+    """The code the register drives, from its six pin voltages; a pin between the rails fails."""
     code = 0
-    for bit in reversed(range(5)):
+    for bit in reversed(range(BITS)):
         level = values[f"{prefix}_{name}_b{bit}"] / vdd
         if 0.1 < level < 0.9:
             raise MeasureError(f"{prefix} {name}_b{bit} sits at {level * vdd:g} V, between the rails")
@@ -138,7 +134,9 @@ def code_of(values, prefix, name, vdd):
     return code
 
 
-def figures(values, vdd):
+def figures(values, vdd, reference):
+    """The register's codes and the taps' move, the move judged against reference, the same
+    sample's operating points at mid-scale and at the loaded codes."""
     running_state({"va_v": values["end_va_v"], "idd_ua": -values["end_isrc_a"] * 1e6,
                    "span_mv": values["trim_span_mv"]})
     found = {"reset_span_code": code_of(values, "reset", "span", vdd),
@@ -152,14 +150,14 @@ def figures(values, vdd):
             raise MeasureError(f"the span moves by {values[f'{name}_span_pp_mv']:g} mV in the {name} window, "
                                "so it has not settled")
     found["load_errors"] = (found["loaded_span_code"] != SPAN_CODE) + (found["loaded_v0_code"] != V0_CODE)
-    moved = 100 * (values["trim_span_mv"] / values["mid_span_mv"] - 1)
-    found["span_step_err_pct"] = moved - (found["loaded_span_code"] - 16) * SPAN_STEP_PCT
-    moved = 100 * (values["trim_v0_mv"] / values["mid_v0_mv"] - 1)
-    found["v0_step_err_pct"] = moved - (found["loaded_v0_code"] - 16) * V0_STEP_PCT
+    for name in ("span", "v0"):
+        moved = 100 * (values[f"trim_{name}_mv"] / values[f"mid_{name}_mv"] - 1)
+        expected = 100 * (reference["at_code"][f"{name}_mv"] / reference["at_mid"][f"{name}_mv"] - 1)
+        found[f"{name}_step_err_pct"] = moved - expected
     return found
 
 
-def run(folder, header, netlist, vdd):
+def run(folder, header, netlist, vdd, temp):
     folder = Path(folder)
     for tool in ("iverilog", "ngspice"):
         if shutil.which(tool) is None:
@@ -171,11 +169,18 @@ def run(folder, header, netlist, vdd):
 
     log = run_ngspice(folder, "cosim.sp", deck(header, netlist, vdd, vvp))
 
-    codes = [f"span_b{bit}" for bit in range(5)] + [f"v0_b{bit}" for bit in range(5)]
+    # The same header and netlist give the same sample, so its operating points at mid-scale and at
+    # the codes sent are what the co-simulated move must match.
+    points = [("at_code", temp, vdd)]
+    reference_log = run_ngspice(folder, "reference.sp", trim_deck(header, netlist, SPAN_CODE, V0_CODE, points,
+                                                                  temp=temp, vdd=vdd))
+    reference = {name: read_point(reference_log, name) for name in ("at_mid", "at_code")}
+
+    codes = [f"span_b{bit}" for bit in range(BITS)] + [f"v0_b{bit}" for bit in range(BITS)]
     names = [f"{name}_{figure}" for name in ("mid", "trim") for figure in ("span_mv", "v0_mv", "span_pp_mv")]
     names += [f"{prefix}_{pin}" for prefix in ("reset", "loaded") for pin in codes]
     names += ["end_va_v", "end_isrc_a"]
-    return figures(read_log(log, names), vdd)
+    return figures(read_log(log, names), vdd, reference)
 
 
 def main(argv=None):
@@ -183,12 +188,12 @@ def main(argv=None):
                                      description="Co-simulate the trim register with the circuit and print its figures.")
     parser.parse_args(argv)
     try:
-        env = {name: os.environ[f"SIGNOFF_{name}"] for name in ("DIR", "HEADER", "NETLIST", "VDD")}
+        env = {name: os.environ[f"SIGNOFF_{name}"] for name in ("DIR", "HEADER", "NETLIST", "VDD", "TEMP")}
     except KeyError as error:
         print(f"farl.cosim_bench: {error.args[0]} is not set", file=sys.stderr)
         return 1
     try:
-        found = run(env["DIR"], env["HEADER"], env["NETLIST"], float(env["VDD"]))
+        found = run(env["DIR"], env["HEADER"], env["NETLIST"], float(env["VDD"]), float(env["TEMP"]))
     except (BenchError, MeasureError) as error:
         print(f"farl.cosim_bench: {error}", file=sys.stderr)
         return 1

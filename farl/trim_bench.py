@@ -18,7 +18,7 @@ SOURCE_OHMS = 10
 SPAN_TARGET_MV = 400.0
 V0_TARGET_MV = 900.0
 
-BITS = 5
+BITS = 6
 MID = 1 << (BITS - 1)
 TOP = (1 << BITS) - 1
 
@@ -61,23 +61,23 @@ def _print_point(name):
     return lines
 
 
-def trim_deck(header, netlist, span_code, v0_code, points):
-    """Operating points at mid-scale, then at the given code pair, each (name, temperature,
-    supply), then at mid-scale again. The code pins follow vdd or vss through a controlled source
+def trim_deck(header, netlist, span_code, v0_code, points, temp=TRIM_TEMP, vdd=TRIM_VDD):
+    """Operating points at mid-scale (at temp and vdd), then at the given code pair, each (name,
+    temperature, supply), then at mid-scale again. The code pins follow vdd or vss through a controlled source
     of gain 1 or 0, and the codes change by alterparam and reset, which keep the sample's mismatch."""
     pins = [f"span_b{bit}" for bit in reversed(range(BITS))] + [f"v0_b{bit}" for bit in reversed(range(BITS))]
     mid, picked = code_params(MID, MID), code_params(span_code, v0_code)
     control = ["set num_threads=1", "set numdgt=10",
-               f"option temp={TRIM_TEMP:g}", f"alter vsrc dc={TRIM_VDD:g}", "op", *_print_point("at_mid")]
+               f"option temp={temp:g}", f"alter vsrc dc={vdd:g}", "op", *_print_point("at_mid")]
     if points:
         control += [f"alterparam {pin}={picked[pin]}" for pin in pins] + ["reset"]
-    for name, temp, vdd in points:
-        control += [f"option temp={temp:g}", f"alter vsrc dc={vdd:g}", "op", *_print_point(name)]
+    for name, point_temp, point_vdd in points:
+        control += [f"option temp={point_temp:g}", f"alter vsrc dc={point_vdd:g}", "op", *_print_point(name)]
 
     # back to mid-scale through one more reset, so the same-sample guard covers the resets
     if points:
         control += [f"alterparam {pin}={mid[pin]}" for pin in pins] + ["reset"]
-        control += [f"option temp={TRIM_TEMP:g}", f"alter vsrc dc={TRIM_VDD:g}", "op", *_print_point("back_at_mid")]
+        control += [f"option temp={temp:g}", f"alter vsrc dc={vdd:g}", "op", *_print_point("back_at_mid")]
     return "\n".join([
         "FARL trim, one code pair",
         f".include {header}",
@@ -86,7 +86,7 @@ def trim_deck(header, netlist, span_code, v0_code, points):
         f".include {ROOT / 'design' / 'farl.sp'}",
         "",
         ".param " + " ".join(f"{pin}={mid[pin]}" for pin in pins),
-        f"Vsrc src 0 {TRIM_VDD:g}",
+        f"Vsrc src 0 {vdd:g}",
         f"Rsrc src vdd {SOURCE_OHMS}",
         "Xdut vdd 0 " + " ".join(TAPS) + " vdd " + " ".join(pins) + " farl",
         *(f"E{pin} {pin} 0 vdd 0 {{{pin}}}" for pin in pins),
