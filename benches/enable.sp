@@ -9,8 +9,23 @@ Rsrc src vdd 10
 Ven en_drive 0 pwl(0 0 50u 0 50.005u {vdd})
 Ren en_drive en 1k
 
-* both trim codes at mid-scale (10000), tied to the supply
-Xdut vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 en vdd 0 0 0 0 vdd 0 0 0 0 farl
+* trim codes, each bit a tie to vdd with a gain of 1 or to vss with a gain of 0; mid-scale first
+.param span_top=1 span_rest=0 v0_top=1 v0_rest=0
+Es5 span_b5 0 vdd 0 {span_top}
+Es4 span_b4 0 vdd 0 {span_rest}
+Es3 span_b3 0 vdd 0 {span_rest}
+Es2 span_b2 0 vdd 0 {span_rest}
+Es1 span_b1 0 vdd 0 {span_rest}
+Es0 span_b0 0 vdd 0 {span_rest}
+Ev5 v0_b5 0 vdd 0 {v0_top}
+Ev4 v0_b4 0 vdd 0 {v0_rest}
+Ev3 v0_b3 0 vdd 0 {v0_rest}
+Ev2 v0_b2 0 vdd 0 {v0_rest}
+Ev1 v0_b1 0 vdd 0 {v0_rest}
+Ev0 v0_b0 0 vdd 0 {v0_rest}
+
+Xdut vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 en span_b5 span_b4 span_b3 span_b2 span_b1
++ span_b0 v0_b5 v0_b4 v0_b3 v0_b2 v0_b1 v0_b0 farl
 Xl1 w_p043 0 farl_tapload
 Xl2 w_p039 0 farl_tapload
 Xl3 w_p017 0 farl_tapload
@@ -43,5 +58,35 @@ let va = v(xdut.va)
 let pg = v(xdut.pg)
 let idd = -i(Vsrc)
 wrdata enable.dat en vsupply w_p043 w_p039 w_p017 w_0 w_n097 w_n318 va pg idd
+
+* the end pairs, where the DACs' net current is largest and their gate node g must be charged
+
+* span 000000 with V0 111111
+alterparam span_top = 0
+alterparam span_rest = 0
+alterparam v0_top = 1
+alterparam v0_rest = 1
+reset
+tran 20n 200u
+let en = v(en)
+let vsupply = v(vdd)
+let va = v(xdut.va)
+let pg = v(xdut.pg)
+let idd = -i(Vsrc)
+wrdata enable_span_lo.dat en vsupply w_p043 w_p039 w_p017 w_0 w_n097 w_n318 va pg idd
+
+* span 111111 with V0 000000
+alterparam span_top = 1
+alterparam span_rest = 1
+alterparam v0_top = 0
+alterparam v0_rest = 0
+reset
+tran 20n 200u
+let en = v(en)
+let vsupply = v(vdd)
+let va = v(xdut.va)
+let pg = v(xdut.pg)
+let idd = -i(Vsrc)
+wrdata enable_span_hi.dat en vsupply w_p043 w_p039 w_p017 w_0 w_n097 w_n318 va pg idd
 .endc
 .end

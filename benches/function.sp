@@ -6,8 +6,8 @@ FARL whole circuit, power-up transient, settled taps and supply current
 Vsrc vsrc 0 pwl(0 0 10u {vdd})
 Rsrc vsrc vdd 10
 
-* en high, both trim codes at mid-scale (10000), tied to the supply
-Xdut vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 vdd vdd 0 0 0 0 vdd 0 0 0 0 farl
+* en high, both trim codes at mid-scale (100000), tied to the supply
+Xdut vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 vdd vdd 0 0 0 0 0 vdd 0 0 0 0 0 farl
 
 * multiplier gates on every tap
 Xl1 w_p043 0 farl_tapload

@@ -5,8 +5,8 @@ FARL span rejection of the supply
 Vsrc src 0 dc {vdd} ac 1
 Rsrc src vdd 10
 
-* en high, both trim codes at mid-scale (10000), tied to the supply
-Xdut vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 vdd vdd 0 0 0 0 vdd 0 0 0 0 farl
+* en high, both trim codes at mid-scale (100000), tied to the supply
+Xdut vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 vdd vdd 0 0 0 0 0 vdd 0 0 0 0 0 farl
 Xl1 w_p043 0 farl_tapload
 Xl2 w_p039 0 farl_tapload
 Xl3 w_p017 0 farl_tapload

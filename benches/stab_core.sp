@@ -8,10 +8,10 @@ Rsrc src vdd 10
 Xcore vdd 0 pg pg_amp va v0ref w_p043 w_p039 w_p017 w_0 w_n097 w_n318 nd farl_core
 Xstart vdd 0 pg va vdd en_b farl_startup
 Xbuf vdd 0 v0ref w_0 w_0 pg vdd farl_buffer
-* en high and both trim codes at mid-scale (10000), tied to the supply
+* en high and both trim codes at mid-scale (100000), tied to the supply
 Xen vdd 0 vdd en_b pg w_0 farl_enable
-Xspan vdd 0 pg nd vdd 0 0 0 0 farl_trim_span
-Xv0 vdd 0 pg v0ref vdd 0 0 0 0 farl_trim_v0
+Xspan vdd 0 pg nd vdd 0 0 0 0 0 farl_trim_span
+Xv0 vdd 0 pg v0ref vdd 0 0 0 0 0 farl_trim_v0
 Xl1 w_p043 0 farl_tapload
 Xl2 w_p039 0 farl_tapload
 Xl3 w_p017 0 farl_tapload

@@ -6,8 +6,8 @@ FARL supply step, 50 mV up and then down with 1 ns edges, taps against time
 Vsrc src 0 dc {vdd} pwl(0 {vdd} 5u {vdd} 5.001u {vdd+0.05} 25u {vdd+0.05} 25.001u {vdd})
 Rsrc src vdd 10
 
-* en high, both trim codes at mid-scale (10000), tied to the supply
-Xdut vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 vdd vdd 0 0 0 0 vdd 0 0 0 0 farl
+* en high, both trim codes at mid-scale (100000), tied to the supply
+Xdut vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 vdd vdd 0 0 0 0 0 vdd 0 0 0 0 0 farl
 Xl1 w_p043 0 farl_tapload
 Xl2 w_p039 0 farl_tapload
 Xl3 w_p017 0 farl_tapload

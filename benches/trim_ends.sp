@@ -4,11 +4,13 @@ FARL trim ends, both DACs at their end codes, taps, source over sink and headroo
 
 * code bits, MSB first; each tie follows vdd with a gain of 1 or vss with a gain of 0
 .param span_bit=1 v0_bit=1
+Es5 span_b5 0 vdd 0 {span_bit}
 Es4 span_b4 0 vdd 0 {span_bit}
 Es3 span_b3 0 vdd 0 {span_bit}
 Es2 span_b2 0 vdd 0 {span_bit}
 Es1 span_b1 0 vdd 0 {span_bit}
 Es0 span_b0 0 vdd 0 {span_bit}
+Ev5 v0_b5 0 vdd 0 {v0_bit}
 Ev4 v0_b4 0 vdd 0 {v0_bit}
 Ev3 v0_b3 0 vdd 0 {v0_bit}
 Ev2 v0_b2 0 vdd 0 {v0_bit}
@@ -18,8 +20,8 @@ Ev0 v0_b0 0 vdd 0 {v0_bit}
 Vsrc src 0 {vdd}
 Rsrc src vdd 10
 
-Xdut vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 vdd span_b4 span_b3 span_b2 span_b1 span_b0
-+ v0_b4 v0_b3 v0_b2 v0_b1 v0_b0 farl
+Xdut vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 vdd span_b5 span_b4 span_b3 span_b2 span_b1
++ span_b0 v0_b5 v0_b4 v0_b3 v0_b2 v0_b1 v0_b0 farl
 Xl1 w_p043 0 farl_tapload
 Xl2 w_p039 0 farl_tapload
 Xl3 w_p017 0 farl_tapload
@@ -37,7 +39,7 @@ Imid_bottom w_n097 0 dc 0 ac 0
 set num_threads=1
 set numdgt=10
 
-* up: both codes 11111; down: both 00000; cross: span 11111 and V0 00000, the lowest w_n318
+* up: both codes 111111; down: both 000000; cross: span 111111 and V0 000000, the lowest w_n318
 set span_bits = ( 1 0 1 )
 set v0_bits = ( 1 0 0 )
 let index = 0
@@ -70,8 +72,8 @@ foreach extreme up down cross
   let {$extreme}_buf_first_casc_v = v(xdut.xbuf.first) - v(xdut.xbuf.xa)
   let {$extreme}_buf_mirror_casc_v = v(xdut.xbuf.mirror) - v(xdut.xbuf.xb)
   let {$extreme}_buf_err_mv = (v(w_0) - v(xdut.v0ref))*1e3
-  let {$extreme}_span_unit_vds_v = v(xdut.xspan.d4)
-  let {$extreme}_v0_unit_vds_v = v(xdut.xv0.d4)
+  let {$extreme}_span_unit_vds_v = v(xdut.xspan.s4)
+  let {$extreme}_v0_unit_vds_v = v(xdut.xv0.s4)
   print {$extreme}_src_room_v {$extreme}_snk_room_v
   print {$extreme}_buf_room_v {$extreme}_buf_tail_v
   print {$extreme}_buf_first_casc_v {$extreme}_buf_mirror_casc_v

@@ -40,7 +40,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 MEASURE_TAIL = re.compile(rf"(?:[ \t]+\w+=[ \t]*{NUMBER})*[ \t\r]*")
 
 SCALES = {"drift": "temp-sweep", "startup": "time", "stab": "frequency", "psrr": "frequency", "noise": "frequency",
-          "step": "time", "kick": "time", "enable": "time"}
+          "step": "time", "kick": "time", "enable": "time", "enable_span_lo": "time", "enable_span_hi": "time"}
 
 # supply rejection at high frequency
 HF_BAND = (1e5, 1e7)
@@ -51,13 +51,15 @@ PHASE_WINDOW = {"step": 2e-6, "kick": 0.5e-6}
 
 # trim DACs: each sweep runs one DAC over every code with the other at mid-scale
 TRIM_SWEEPS = {"span": "span_mv", "v0": "v0_mv"}
-TRIM_CODES = 32
-TRIM_MID = 16
+TRIM_CODES = 64
+TRIM_MID = 32
 TRIM_ENDS = ("up", "down", "cross")
 
 # enable: the supply current with en low must be flat to 10 % and 1 pA
 OFF_FLAT = 0.1
 OFF_FLOOR = 1e-12
+# the end pairs' runs, span 000000 with V0 111111 and span 111111 with V0 000000
+ENABLE_ENDS = ("span_lo", "span_hi")
 
 
 # run.log
@@ -626,8 +628,27 @@ def _enable(folder):
                    "idd_ua": settled(time, column(table, "idd"))[0] * 1e6,
                    "span_mv": span * 1e3})
     print(f"note: the last tap to settle is {last_tap}", file=sys.stderr)
-    return {"idd_off_ua": values["off_supply_ua"], "en_start_us": settle * 1e6, "off_tap_mv": highest_tap * 1e3,
-            "off_pg_mv": pg_below * 1e3, "en_span_mv": span * 1e3}
+    figures = {"idd_off_ua": values["off_supply_ua"], "en_start_us": settle * 1e6, "off_tap_mv": highest_tap * 1e3,
+               "off_pg_mv": pg_below * 1e3, "en_span_mv": span * 1e3}
+    for pair in ENABLE_ENDS:
+        figures.update(_enable_end(folder, pair))
+    return figures
+
+
+def _enable_end(folder, pair):
+    """Start time and final span of one end pair's run, which repeats the mid-scale run's stimulus."""
+    table, time = _table(folder, f"enable_{pair}")
+    edge = enable_edge(time, column(table, "en"), column(table, "vsupply"))
+    taps = {tap: column(table, tap) for tap in TAPS}
+    settle, last_tap, span = enable_settling(time, taps, edge)
+    try:
+        running_state({"va_v": settled(time, column(table, "va"))[0],
+                       "idd_ua": settled(time, column(table, "idd"))[0] * 1e6,
+                       "span_mv": span * 1e3})
+    except MeasureError as error:
+        raise MeasureError(f"{pair}: {error}") from None
+    print(f"note: with the codes at {pair} the last tap to settle is {last_tap}", file=sys.stderr)
+    return {f"en_start_{pair}_us": settle * 1e6, f"en_span_{pair}_mv": span * 1e3}
 
 
 # command line
