@@ -9,7 +9,7 @@ from pathlib import Path
 
 from farl.ladder import TAPS
 from farl.measure import MeasureError, read_log, running_state
-from farl.trim_bench import SOURCE_OHMS, BenchError, bits, run_ngspice
+from farl.trim_bench import BITS, MID, SOURCE_OHMS, BenchError, bits, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "benches" / "logic" / "farl_trim_cosim.sv", ROOT / "rtl" / "farl_trim.sv"]
@@ -39,7 +39,7 @@ PIN_FARADS = 20e-15
 
 
 def serial_word(span_code, v0_code):
-    """The ten bits on trim_data, span MSB first."""
+    """The twelve bits on trim_data, span MSB first."""
     return bits(span_code) + bits(v0_code)
 
 
@@ -77,7 +77,7 @@ def deck(header, netlist, vdd, vvp):
     """The whole deck; vvp is the compiled register, named relative to the run folder because
     ngspice lowercases every path it reads from a netlist."""
     pins = ["rst_n", "trim_clk", "trim_data", "trim_load"]
-    codes = [f"span_b{bit}" for bit in reversed(range(5))] + [f"v0_b{bit}" for bit in reversed(range(5))]
+    codes = [f"span_b{bit}" for bit in reversed(range(BITS))] + [f"v0_b{bit}" for bit in reversed(range(BITS))]
     edges = stimulus(SPAN_CODE, V0_CODE)
     sources = []
     for pin in pins:
@@ -126,9 +126,9 @@ def deck(header, netlist, vdd, vvp):
 
 
 def code_of(values, prefix, name, vdd):
-    """The code the register drives, from its ten pin voltages; a pin between the rails fails."""
+    """The code the register drives, from its six pin voltages; a pin between the rails fails."""
     code = 0
-    for bit in reversed(range(5)):
+    for bit in reversed(range(BITS)):
         level = values[f"{prefix}_{name}_b{bit}"] / vdd
         if 0.1 < level < 0.9:
             raise MeasureError(f"{prefix} {name}_b{bit} sits at {level * vdd:g} V, between the rails")
@@ -151,9 +151,9 @@ def figures(values, vdd):
                                "so it has not settled")
     found["load_errors"] = (found["loaded_span_code"] != SPAN_CODE) + (found["loaded_v0_code"] != V0_CODE)
     moved = 100 * (values["trim_span_mv"] / values["mid_span_mv"] - 1)
-    found["span_step_err_pct"] = moved - (found["loaded_span_code"] - 16) * SPAN_STEP_PCT
+    found["span_step_err_pct"] = moved - (found["loaded_span_code"] - MID) * SPAN_STEP_PCT
     moved = 100 * (values["trim_v0_mv"] / values["mid_v0_mv"] - 1)
-    found["v0_step_err_pct"] = moved - (found["loaded_v0_code"] - 16) * V0_STEP_PCT
+    found["v0_step_err_pct"] = moved - (found["loaded_v0_code"] - MID) * V0_STEP_PCT
     return found
 
 
@@ -169,7 +169,7 @@ def run(folder, header, netlist, vdd):
 
     log = run_ngspice(folder, "cosim.sp", deck(header, netlist, vdd, vvp))
 
-    codes = [f"span_b{bit}" for bit in range(5)] + [f"v0_b{bit}" for bit in range(5)]
+    codes = [f"span_b{bit}" for bit in range(BITS)] + [f"v0_b{bit}" for bit in range(BITS)]
     names = [f"{name}_{figure}" for name in ("mid", "trim") for figure in ("span_mv", "v0_mv", "span_pp_mv")]
     names += [f"{prefix}_{pin}" for prefix in ("reset", "loaded") for pin in codes]
     names += ["end_va_v", "end_isrc_a"]

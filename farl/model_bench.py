@@ -124,7 +124,7 @@ def model_deck(osdi, params, card, vdd, corner_temp):
         f"Vsrc src 0 {vdd}",
         f"Rsrc src vdd {SOURCE_OHMS}",
         # en high and both trim codes at mid-scale (100000), tied to the supply
-        "Nmodel vdd 0 " + " ".join(TAPS) + f" vdd vdd 0 0 0 0 vdd 0 0 0 0 {card}",
+        "Nmodel vdd 0 " + " ".join(TAPS) + f" vdd vdd 0 0 0 0 0 vdd 0 0 0 0 0 {card}",
         "",
         ".control", *control, ".endc", ".end", ""])
 

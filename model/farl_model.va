@@ -4,11 +4,11 @@
 `include "constants.vams"
 
 module farl_model(vdd, vss, w_p043, w_p039, w_p017, w_0, w_n097, w_n318, en,
-                  span_b4, span_b3, span_b2, span_b1, span_b0, v0_b4, v0_b3, v0_b2, v0_b1, v0_b0);
+                  span_b5, span_b4, span_b3, span_b2, span_b1, span_b0, v0_b5, v0_b4, v0_b3, v0_b2, v0_b1, v0_b0);
     inout vdd, vss, w_p043, w_p039, w_p017, w_0, w_n097, w_n318;
-    input en, span_b4, span_b3, span_b2, span_b1, span_b0, v0_b4, v0_b3, v0_b2, v0_b1, v0_b0;
+    input en, span_b5, span_b4, span_b3, span_b2, span_b1, span_b0, v0_b5, v0_b4, v0_b3, v0_b2, v0_b1, v0_b0;
     electrical vdd, vss, w_p043, w_p039, w_p017, w_0, w_n097, w_n318;
-    electrical en, span_b4, span_b3, span_b2, span_b1, span_b0, v0_b4, v0_b3, v0_b2, v0_b1, v0_b0;
+    electrical en, span_b5, span_b4, span_b3, span_b2, span_b1, span_b0, v0_b5, v0_b4, v0_b3, v0_b2, v0_b1, v0_b0;
 
     // span (w_0 - w_n318) against temperature and supply
     parameter real s0 = 0.4 from (0:inf);
@@ -22,7 +22,7 @@ module farl_model(vdd, vss, w_p043, w_p039, w_p017, w_0, w_n097, w_n318, en,
     parameter real v0b = 0.0;
     parameter real v0p = 0.0;
 
-    // trim, relative change a code step from mid-scale (16)
+    // trim, relative change a code step from mid-scale (32)
     parameter real ks = 0.0;
     parameter real kv = 0.0;
 
@@ -65,15 +65,17 @@ module farl_model(vdd, vss, w_p043, w_p039, w_p017, w_0, w_n097, w_n318, en,
 
         // en low pulls every tap to vss and draws no supply current
         on = level(V(en, vss), half, vlogic);
-        span_code = 16 * level(V(span_b4, vss), half, vlogic) + 8 * level(V(span_b3, vss), half, vlogic)
+        span_code = 32 * level(V(span_b5, vss), half, vlogic)
+                  + 16 * level(V(span_b4, vss), half, vlogic) + 8 * level(V(span_b3, vss), half, vlogic)
                   + 4 * level(V(span_b2, vss), half, vlogic) + 2 * level(V(span_b1, vss), half, vlogic)
                   + level(V(span_b0, vss), half, vlogic);
-        v0_code = 16 * level(V(v0_b4, vss), half, vlogic) + 8 * level(V(v0_b3, vss), half, vlogic)
+        v0_code = 32 * level(V(v0_b5, vss), half, vlogic)
+                + 16 * level(V(v0_b4, vss), half, vlogic) + 8 * level(V(v0_b3, vss), half, vlogic)
                 + 4 * level(V(v0_b2, vss), half, vlogic) + 2 * level(V(v0_b1, vss), half, vlogic)
                 + level(V(v0_b0, vss), half, vlogic);
 
-        span = on * s0 * (1 + a * dt + b * dt * dt) * (1 + p * dv) * (1 + ks * (span_code - 16));
-        v0 = on * v00 * (1 + v0a * dt + v0b * dt * dt) * (1 + v0p * dv) * (1 + kv * (v0_code - 16));
+        span = on * s0 * (1 + a * dt + b * dt * dt) * (1 + p * dv) * (1 + ks * (span_code - 32));
+        v0 = on * v00 * (1 + v0a * dt + v0b * dt * dt) * (1 + v0p * dv) * (1 + kv * (v0_code - 32));
 
         I(w_p043, vss) <+ (V(w_p043, vss) - (v0 + r_p043 * span)) / ro_p043;
         I(w_p039, vss) <+ (V(w_p039, vss) - (v0 + r_p039 * span)) / ro_p039;

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from farl.ladder import TAPS
-from farl.measure import MeasureError, enable_edge, enable_settling
+from farl.measure import ENABLE_ENDS, MeasureError, enable_edge, enable_settling
 from test_measure import figures, ideal_taps, run_cli, write_table
 
 SUPPLY = 1.8
@@ -34,14 +34,21 @@ def expected_start(slow_tap, slow_tau=8e-6):
     return slow_tau * np.log(ideal_taps()[slow_tap] / 4e-3)
 
 
-def write_run(folder, t, en, taps, va=0.72, idd=70e-6, log=OFF_LOG, idd_off=0.35e-6):
-    """pg at the supply and idd_off drawn while en is low, then the given running state."""
-    (folder / "run.log").write_text(log)
+def write_table_of(path, t, en, taps, va, idd, idd_off):
     on = t > EDGE
     names = ["time", "en", "vsupply"] + TAPS + ["va", "pg", "idd"]
     columns = [t, en, np.full_like(t, SUPPLY)] + [taps[tap] for tap in TAPS]
     columns += [np.where(on, va, 0.0), np.where(on, 1.05, SUPPLY), np.where(on, idd, idd_off)]
-    write_table(folder / "enable.dat", names, columns)
+    write_table(path, names, columns)
+
+
+def write_run(folder, t, en, taps, va=0.72, idd=70e-6, log=OFF_LOG, idd_off=0.35e-6, ends=None):
+    """pg at the supply and idd_off drawn while en is low, then the given running state; the end
+    pairs' runs repeat the mid-scale run unless ends gives their taps by pair."""
+    (folder / "run.log").write_text(log)
+    write_table_of(folder / "enable.dat", t, en, taps, va, idd, idd_off)
+    for pair in ENABLE_ENDS:
+        write_table_of(folder / f"enable_{pair}.dat", t, en, (ends or {}).get(pair, taps), va, idd, idd_off)
 
 
 def test_edge_between_samples():
@@ -84,6 +91,43 @@ def test_cli_enable(tmp_path, slow_tap):
     assert found["off_tap_mv"] == pytest.approx(0.0, abs=1e-9)
     assert found["off_pg_mv"] == pytest.approx(0.0, abs=1e-9)
     assert found["en_span_mv"] == pytest.approx(400.0, rel=1e-6)
+    for pair in ENABLE_ENDS:
+        assert found[f"en_start_{pair}_us"] == pytest.approx(expected_start(slow_tap) * 1e6, abs=5e-3)
+        assert found[f"en_span_{pair}_mv"] == pytest.approx(400.0, rel=1e-6)
+
+
+# the end pairs: each is judged on its own run, whichever of the two is slower
+@pytest.mark.parametrize("slow_pair", ["span_lo", "span_hi"])
+def test_cli_enable_end_pair_slower(tmp_path, slow_pair):
+    t, en, taps = enable_run("w_n318")
+    _, _, slow = enable_run("w_p043", slow_tau=10e-6)
+    write_run(tmp_path, t, en, taps, ends={slow_pair: slow})
+    done = run_cli("enable", tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found["en_start_us"] == pytest.approx(expected_start("w_n318") * 1e6, abs=5e-3)
+    assert found[f"en_start_{slow_pair}_us"] == pytest.approx(expected_start("w_p043", 10e-6) * 1e6, abs=5e-3)
+    other = next(pair for pair in ENABLE_ENDS if pair != slow_pair)
+    assert found[f"en_start_{other}_us"] == pytest.approx(expected_start("w_n318") * 1e6, abs=5e-3)
+
+
+@pytest.mark.parametrize("pair", ["span_lo", "span_hi"])
+def test_cli_enable_missing_end_pair_fails(tmp_path, pair):
+    t, en, taps = enable_run("w_n318")
+    write_run(tmp_path, t, en, taps)
+    (tmp_path / f"enable_{pair}.dat").unlink()
+    done = run_cli("enable", tmp_path)
+    assert done.returncode == 1
+    assert done.stdout == ""
+
+
+def test_cli_enable_dead_core_at_an_end_pair_fails(tmp_path):
+    # mid-scale starts, but with the codes at span_hi every tap stays at 0 V
+    t, en, taps = enable_run("w_n318")
+    write_run(tmp_path, t, en, taps, ends={"span_hi": {tap: np.zeros_like(t) for tap in TAPS}})
+    done = run_cli("enable", tmp_path)
+    assert done.returncode == 1
+    assert done.stdout == ""
 
 
 def test_cli_enable_missing_current_fails(tmp_path):

@@ -174,21 +174,21 @@ def run_pins(folder, params, pins):
 
 
 def code_pins(en, span_code, v0_code):
-    bits = [(span_code >> b) & 1 for b in reversed(range(5))] + [(v0_code >> b) & 1 for b in reversed(range(5))]
+    bits = [(span_code >> b) & 1 for b in reversed(range(6))] + [(v0_code >> b) & 1 for b in reversed(range(6))]
     return ["vdd" if en else "0"] + ["vdd" if bit else "0" for bit in bits]
 
 
-@pytest.mark.parametrize("span_code, v0_code", [(16, 16), (0, 31), (31, 0)])
+@pytest.mark.parametrize("span_code, v0_code", [(32, 32), (0, 63), (63, 0)])
 def test_codes_scale_span_and_v0(tools, tmp_path, span_code, v0_code):
     params = {"s0": 0.4, "v00": 0.9, "ks": 0.003, "kv": 0.002, "idd0": 70e-6}
     found = run_pins(tmp_path, params, code_pins(True, span_code, v0_code))
-    assert found["span"] == pytest.approx(0.4 * (1 + 0.003 * (span_code - 16)), rel=1e-6)
-    assert found["v0"] == pytest.approx(0.9 * (1 + 0.002 * (v0_code - 16)), rel=1e-6)
+    assert found["span"] == pytest.approx(0.4 * (1 + 0.003 * (span_code - 32)), rel=1e-6)
+    assert found["v0"] == pytest.approx(0.9 * (1 + 0.002 * (v0_code - 32)), rel=1e-6)
     assert found["idd"] == pytest.approx(70e-6, rel=1e-6)
 
 
 def test_en_low_draws_nothing_and_drops_the_taps(tools, tmp_path):
     params = {"s0": 0.4, "v00": 0.9, "ks": 0.003, "kv": 0.002, "idd0": 70e-6}
-    found = run_pins(tmp_path, params, code_pins(False, 31, 31))
+    found = run_pins(tmp_path, params, code_pins(False, 63, 63))
     assert abs(found["idd"]) < 1e-12
     assert abs(found["v0"]) < 1e-9 and abs(found["span"]) < 1e-9

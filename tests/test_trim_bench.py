@@ -8,8 +8,8 @@ from farl.measure import MeasureError
 
 def test_pick_known_answers():
     # 0.65 % high with 0.283 % steps is two steps down; 0.45 % low with 0.2 % steps is 2.2, so two up
-    assert bench.pick(402.6, 400.0, 0.283) == 14
-    assert bench.pick(896.0, 900.0, 0.2) == 18
+    assert bench.pick(402.6, 400.0, 0.283) == bench.MID - 2
+    assert bench.pick(896.0, 900.0, 0.2) == bench.MID + 2
     assert bench.pick(400.0, 400.0, 0.283) == bench.MID
 
 
@@ -31,23 +31,23 @@ def test_pick_refuses_nonsense(measured, step):
 
 
 def test_bits_msb_first():
-    assert bench.bits(16) == [1, 0, 0, 0, 0]
-    assert bench.bits(1) == [0, 0, 0, 0, 1]
-    assert bench.code_params(31, 0) == {**{f"span_b{b}": 1 for b in range(5)}, **{f"v0_b{b}": 0 for b in range(5)}}
+    assert bench.bits(32) == [1, 0, 0, 0, 0, 0]
+    assert bench.bits(1) == [0, 0, 0, 0, 0, 1]
+    assert bench.code_params(63, 0) == {**{f"span_b{b}": 1 for b in range(6)}, **{f"v0_b{b}": 0 for b in range(6)}}
     with pytest.raises(bench.BenchError):
-        bench.bits(32)
+        bench.bits(64)
 
 
 # deck
 
 def test_deck_ties_every_code_pin_and_keeps_the_sample():
-    text = bench.trim_deck("header.sp", "netlist.sp", 3, 29, [("at_trim", 27, 1.8)])
+    text = bench.trim_deck("header.sp", "netlist.sp", 3, 61, [("at_trim", 27, 1.8)])
     lines = text.splitlines()
-    pins = [f"span_b{b}" for b in range(5)] + [f"v0_b{b}" for b in range(5)]
+    pins = [f"span_b{b}" for b in range(6)] + [f"v0_b{b}" for b in range(6)]
     for pin in pins:
         assert f"E{pin} {pin} 0 vdd 0 {{{pin}}}" in lines
     # starts at mid-scale, changes codes only by alterparam and reset
-    assert ".param span_b4=1 span_b3=0 span_b2=0 span_b1=0 span_b0=0 v0_b4=1 v0_b3=0 v0_b2=0 v0_b1=0 v0_b0=0" in lines
+    assert ".param span_b5=1 span_b4=0 span_b3=0 span_b2=0 span_b1=0 span_b0=0 v0_b5=1 v0_b4=0 v0_b3=0 v0_b2=0 v0_b1=0 v0_b0=0" in lines
     assert "alterparam span_b1=1" in lines and "alterparam v0_b1=0" in lines
     assert lines.index("reset") < lines.index("print at_trim_span_mv")
 

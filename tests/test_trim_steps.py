@@ -4,11 +4,11 @@ import pytest
 from farl.measure import PROBES, MeasureError, trim_steps
 from test_measure import figures, ideal_taps, run_cli, string_probes
 
-CODES = np.arange(32)
+CODES = np.arange(64)
 
 
 def linear(mid, step_pct):
-    return mid * (1 + step_pct / 100 * (CODES - 16))
+    return mid * (1 + step_pct / 100 * (CODES - 32))
 
 
 def trim_log(span_sweep, v0_sweep, idd=72.0):
@@ -25,28 +25,28 @@ def trim_log(span_sweep, v0_sweep, idd=72.0):
 # steps and ends
 
 def test_trim_equal_steps():
-    # 0.28 % a code: code 0 is 16 steps under mid-scale and code 31 is 15 over
-    result = trim_steps(linear(400.0, 0.28))
-    assert result["step_max_pct"] == pytest.approx(0.28, abs=1e-9)
-    assert result["step_min_pct"] == pytest.approx(0.28, abs=1e-9)
+    # 0.14 % a code: code 0 is 32 steps under mid-scale and code 63 is 31 over
+    result = trim_steps(linear(400.0, 0.14))
+    assert result["step_max_pct"] == pytest.approx(0.14, abs=1e-9)
+    assert result["step_min_pct"] == pytest.approx(0.14, abs=1e-9)
     assert result["lo_pct"] == pytest.approx(-4.48, abs=1e-9)
-    assert result["hi_pct"] == pytest.approx(4.2, abs=1e-9)
+    assert result["hi_pct"] == pytest.approx(4.34, abs=1e-9)
 
 
-@pytest.mark.parametrize("big, small", [(3, 27), (27, 3)])
+@pytest.mark.parametrize("big, small", [(3, 59), (59, 3)])
 def test_trim_unequal_steps_either_order(big, small):
     # 0.2 % a code, with the step above code big 1.5 times and the step above code small half
-    steps = np.full(31, 0.2)
+    steps = np.full(63, 0.2)
     steps[big] = 0.3
     steps[small] = 0.1
     values = 900.0 * np.concatenate(([0.0], np.cumsum(steps))) / 100
-    values += 900.0 - values[16]
+    values += 900.0 - values[32]
     result = trim_steps(values)
     assert result["step_max_pct"] == pytest.approx(0.3, abs=1e-9)
     assert result["step_min_pct"] == pytest.approx(0.1, abs=1e-9)
     assert result["step_max_code"] == big
     assert result["step_min_code"] == small
-    assert result["hi_pct"] - result["lo_pct"] == pytest.approx(0.2 * 31, abs=1e-9)
+    assert result["hi_pct"] - result["lo_pct"] == pytest.approx(0.2 * 63, abs=1e-9)
 
 
 def test_trim_falling_step():
@@ -55,7 +55,7 @@ def test_trim_falling_step():
     assert trim_steps(values)["step_min_pct"] == pytest.approx(-0.025, abs=1e-9)
 
 
-@pytest.mark.parametrize("values", [linear(400.0, 0.28)[:31], np.where(CODES == 5, np.nan, 400.0),
+@pytest.mark.parametrize("values", [linear(400.0, 0.28)[:63], np.where(CODES == 5, np.nan, 400.0),
                                     linear(400.0, 0.28) - 400.0])
 def test_trim_bad_sweeps_fail(values):
     with pytest.raises(MeasureError):
@@ -65,20 +65,20 @@ def test_trim_bad_sweeps_fail(values):
 # command line
 
 def test_cli_trim_steps(tmp_path):
-    (tmp_path / "run.log").write_text(trim_log(linear(403.2, 0.285), linear(901.8, 0.195)))
+    (tmp_path / "run.log").write_text(trim_log(linear(403.2, 0.135), linear(901.8, 0.1)))
     done = run_cli("trim_steps", tmp_path)
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
     assert list(found) == ["span_step_max_pct", "span_step_min_pct", "span_lo_pct", "span_hi_pct",
                            "v0_step_max_pct", "v0_step_min_pct", "v0_lo_pct", "v0_hi_pct"]
-    assert found == pytest.approx({"span_step_max_pct": 0.285, "span_step_min_pct": 0.285, "span_lo_pct": -4.56,
-                                   "span_hi_pct": 4.275, "v0_step_max_pct": 0.195, "v0_step_min_pct": 0.195,
-                                   "v0_lo_pct": -3.12, "v0_hi_pct": 2.925}, abs=1e-5)
+    assert found == pytest.approx({"span_step_max_pct": 0.135, "span_step_min_pct": 0.135, "span_lo_pct": -4.32,
+                                   "span_hi_pct": 4.185, "v0_step_max_pct": 0.1, "v0_step_min_pct": 0.1,
+                                   "v0_lo_pct": -3.2, "v0_hi_pct": 3.1}, abs=1e-5)
 
 
 @pytest.mark.parametrize("old, new", [
     ("span_code7_span_mv", "span_code7_span"),
-    ("v0_code31_v0_mv", "v0_code_31_v0_mv"),
+    ("v0_code63_v0_mv", "v0_code_63_v0_mv"),
 ])
 def test_cli_trim_steps_missing_code_fails(tmp_path, old, new):
     text = trim_log(linear(400.0, 0.28), linear(900.0, 0.19))
