@@ -82,10 +82,10 @@ from the column processor, read high above half the supply.
      - function
    * - en
      - high runs the reference, low turns every branch off and pulls the taps to vss
-   * - span_b4 to span_b0
-     - span trim code, MSB first, mid-scale 10000
-   * - v0_b4 to v0_b0
-     - V0 trim code, MSB first, mid-scale 10000
+   * - span_b5 to span_b0
+     - span trim code, MSB first, mid-scale 100000
+   * - v0_b5 to v0_b0
+     - V0 trim code, MSB first, mid-scale 100000
 
 Operating conditions
 --------------------
