@@ -191,9 +191,9 @@ Steps and ends
 
 The whole circuit at its operating point, all 64 codes of one DAC with the
 other at mid-scale, in one ``.dc`` sweep of a code voltage that B sources
-decode into the bit ties (scratch decks build/scratch/hand/sw_tt1 and
-sw_ff1 on commit 0f4156b, whose DACs differ from the final ones only in the
-driver transistors):
+decode into the bit ties (scratch decks build/scratch/hand/sw_tt2 and sw_ss2
+on commit 141cc8b, sw_ff1 on commit 0f4156b, whose DACs differ from the final
+ones only in the driver transistors):
 
 .. list-table::
    :header-rows: 1
@@ -208,13 +208,18 @@ driver transistors):
      - -4.395 / +4.237 %
      - 0.1019 / 0.1035 / 0.1013 %
      - -3.266 / +3.152 %
+   * - ss_cold
+     - 0.1344 / 0.1358 / 0.1341 %
+     - -4.307 / +4.160 %
+     - 0.0999 / 0.1008 / 0.0998 %
+     - -3.202 / +3.095 %
    * - ff_hot
      - 0.1389 / 0.1412 / 0.1368 %
      - -4.456 / +4.292 %
      - 0.1033 / 0.1046 / 0.1024 %
      - -3.311 / +3.195 %
 
-The corner spread of the step is now +1.4 % at ff_hot, where it was +11 %.
+The corner spread of the step is now -1.9 % (ss_cold) to +1.4 % (ff_hot), where it was -13 to +11 %.
 
 Under mismatch, both DACs alone at tt (pg and out held at their operating
 points, kit mismatch on, seeds 1 to 30, one ``.dc`` code sweep each,
@@ -299,8 +304,8 @@ three transients in one deck: mid-scale (``enable.dat``), span 000000 with V0
 111111 (``enable_span_lo.dat``) and span 111111 with V0 000000
 (``enable_span_hi.dat``). Its post prints en_start_us, en_start_span_lo_us and
 en_start_span_hi_us (``signoff sim signoff/farl.toml enable --corner
-tt,ss_cold,ff_hot --samples 0``, scratch run build/scratch/en2, commit
-0f4156b):
+tt,ss_cold,ff_hot --samples 0``, scratch run build/scratch/en3, commit
+141cc8b):
 
 .. list-table::
    :header-rows: 1
@@ -311,27 +316,28 @@ tt,ss_cold,ff_hot --samples 0``, scratch run build/scratch/en2, commit
      - span 111111, V0 000000
    * - tt
      - 15.69 us
-     - 15.80 us
-     - 15.30 us
+     - 15.81 us
+     - 15.31 us
    * - ss_cold
      - 17.76 us
      - 14.21 us
      - 16.18 us
    * - ff_hot
-     - 15.18 us
-     - 15.58 us
-     - 15.07 us
+     - 15.20 us
+     - 15.60 us
+     - 15.09 us
 
 Mid-scale and supply current
 ----------------------------
 
 At mid-scale the six-bit DACs give the same taps as the five-bit ones to
 within 5 uV: span 403.329 mV and V0 902.080 mV at tt (function bench, scratch
-run build/scratch/fn_tt), 403.370 mV and 902.049 mV at ss_cold (dc bench,
-scratch run build/scratch/dc_ss). Against the circuit without DACs below that
+run build/scratch/fn_tt2), 403.370 mV and 902.049 mV at ss_cold (dc bench,
+scratch run build/scratch/dc_ss2), both on commit 141cc8b. Against the circuit without DACs below that
 is +0.036 % (tt) and +0.013 % (ss_cold) of span. The supply current at tt is
 74.19 uA (72.3 uA before), func_err_pct 0.832 %, and the startup bench's worst
-time is 16.06 us at tt and 20.89 us at ss_cold (same runs).
+time is 16.06 us at tt (scratch run build/scratch/fn_tt, commit 0f4156b) and
+20.89 us at ss_cold (dc_ss2).
 
 Headroom at the end codes
 -------------------------
