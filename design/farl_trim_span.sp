@@ -9,7 +9,7 @@
 XF g pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * The ratio sets 0.137 % of the span a step at tt. The wider ends take the 3-sigma
-* end rows past their limits and no further, because trim_snk_room has 0.8 mV left at ff_hot.
+* end rows past their limits and no further, because trim_snk_room has 1.0 mV left at ff_hot.
 XD1 g g vss vss farl_trim_span_group
 XD2 g g vss vss farl_trim_span_group
 XD3 g g vss vss farl_trim_span_group
@@ -102,7 +102,8 @@ XNV vc vc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 p
 XCV vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * complement diode and its mirror into nd, 0 to 87 nA
-* l=20 so that the mirror's drain, 0.3 to 0.5 V under the diode's, moves it by little; gm/ID 16 at 5.4 nA/um at mid-scale, table pfet_01v8_lvt tt L=20 VDS=0.6
+* l=20 so that the mirror's drain, 0.3 to 0.5 V under the diode's, moves it by little
+* gm/ID 16 at 5.4 nA/um at mid-scale, table pfet_01v8_lvt tt L=20 VDS=0.6
 XPC cmp cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPM out cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends farl_trim_span

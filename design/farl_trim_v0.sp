@@ -3,13 +3,13 @@
 
 * feed from pg into a diode of 132 units, so each unit carries 1/132 of it
 * w=4 and not a narrow device: the feed's current per um against the w=8 core unit moves
-* by -1.1 to +0.9 % over the corners at w=4, and by -14 to +14 % at the old w=0.525, which
-* moved every step with it and so the ends that trim_snk_room depends on.
+* by -1.1 to +0.9 % over the corners at w=4, and by -6 to +5 % at the old w=1, which moved
+* every step with it and so the ends that trim_snk_room depends on.
 * 365 nA, 0.09 uA/um, gm/ID 7.1, table pfet_01v8_lvt tt L=20 VDS=0.6
 XF g pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * The ratio sets 0.102 % of V0 a step at tt. The wider ends take the 3-sigma
-* end rows past their limits and no further, because trim_snk_room has 0.8 mV left at ff_hot.
+* end rows past their limits and no further, because trim_snk_room has 1.0 mV left at ff_hot.
 XD1 g g vss vss farl_trim_v0_group
 XD2 g g vss vss farl_trim_v0_group
 XD3 g g vss vss farl_trim_v0_group
@@ -89,7 +89,8 @@ XNV vc vc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 p
 XCV vc vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * complement diode and its mirror into v0ref, 0 to 174 nA
-* l=20 so that the mirror's drain, 0.3 to 0.5 V under the diode's, moves it by little; gm/ID 14 at 11 nA/um at mid-scale, table pfet_01v8_lvt tt L=20 VDS=0.6
+* l=20 so that the mirror's drain, 0.3 to 0.5 V under the diode's, moves it by little
+* gm/ID 14 at 11 nA/um at mid-scale, table pfet_01v8_lvt tt L=20 VDS=0.6
 XPC cmp cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPM out cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends farl_trim_v0
