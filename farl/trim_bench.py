@@ -24,8 +24,8 @@ TOP = (1 << BITS) - 1
 
 # The code steps at tt, as percent of the mid-scale value (trim_steps bench). The DACs are linear
 # in the code, so the code that lands nearest the target is the rounded ratio of error to step.
-SPAN_STEP_PCT = 0.270
-V0_STEP_PCT = 0.1956
+SPAN_STEP_PCT = 0.1370
+V0_STEP_PCT = 0.1019
 
 FIGURES = ("span_mv", "v0_mv", "va_v", "idd_ua")
 
