@@ -427,3 +427,51 @@ Findings from the drawn core, the model and the datasheet
      - Model views come with the macro.
      - the model bench
      - open, belongs to the drawn macro
+   * - RV13
+     - A code change through the MSB carry collapsed vc and moved every tap
+       4.6 mV the wrong way.
+     - vc on one core unit of feed with 1 pF, drivers with balanced edges.
+     - trim_load (rows trim_load_excursion, trim_load_settle)
+     - built, CI figures pending
+   * - RV14
+     - Steps under unit mismatch exceeded their limits in 13 and 28 of 30 DACs.
+     - Six bits, top three thermometer coded, steps judged as 3 sigma of 30
+       samples.
+     - trim_steps with samples = 30
+     - built, CI figures pending
+   * - RV15
+     - Drift and DC rejection were judged at mid-scale only.
+     - Drift and psrr_dc at the end-code pairs.
+     - none yet
+     - open, in signoff/pending
+   * - RV16
+     - The out-side switches were not cascodes.
+     - vc near 0.9 V puts 0.34 to 0.54 V across them.
+     - trim_ends, trim record
+     - built
+   * - RV17
+     - The tap load was 1 pF only near 0.9 V.
+     - One load a tap, at least 1 pF over its own range at every corner.
+     - tests/test_tapload.py
+     - built
+   * - RV18
+     - Benches that did not measure what they said.
+     - Taps model dropped, counts pinned, cosim against the same sample's
+       operating points, guard after the reset, both edge orders, one runner,
+       each row's source.
+     - tests of the logic, cosim, trim, ngspice, measure and results modules
+     - built
+   * - RV19 to RV21
+     - The register reset its shift stage to 0, took short words, and was not
+       checked after routing.
+     - Twelve bits, mid-scale shift reset, whole-word loads, quarter-period
+       launch, gate-level testbenches, flow DRC, antenna and unconstrained
+       endpoint counts, fault trim_short_word.
+     - logic and flow benches
+     - built; the routed block's LVS stays open (flow_lvs)
+   * - DR24
+     - 3,840 re-parsed operating points would take 24 to 48 minutes of CI.
+     - One dc sweep of a decoded code through all 64 codes of both DACs.
+     - trim_steps, CI time
+     - built; each point still costs a whole operating point under the kit's
+       HSPICE mode, about 94 s a sample
