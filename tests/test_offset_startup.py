@@ -5,8 +5,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
+from farl import tapload
 from farl.measure import FINAL_SPAN, RUNNING, read_log
-from spice_copy import (assert_ran_clean, PARALLEL, ROOT, bench_table, build_deck, copy_design, figures, kit_root,
+from farl.ngspice import BenchError
+from spice_copy import (assert_ran_clean, PARALLEL, ROOT, bench_table, build_deck, copy_design, figures,
                         run_deck, show)
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -43,32 +45,13 @@ def start_up_limit_us():
     return float(rows[0]["max"])
 
 
-# corner models, the same list the tool writes
+# corner models, the same list the tool writes, from the one copy in farl.tapload
 
 def corner_models(corner):
-    combined = kit_root() / "libs.tech" / "combined"
-    process = corner["process"]
-    res = corner.get("res", "nom")
-    cap = corner.get("cap", "nom")
-    rescap = f"res_{'typical' if res == 'nom' else res}__cap_{'typical' if cap == 'nom' else cap}"
-
-    files = [combined / "continuous" / f"parameters_fet_{process}.spice",
-             combined / "continuous" / f"parameters_res_{res}.spice",
-             combined / "continuous" / f"parameters_cap_{cap}.spice"]
-    files += [combined / "continuous" / f"models_{group}.spice"
-              for group in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    files += [combined / "corners" / f"{process}.spice",
-              combined / "corners" / process / "specialized_cells.spice",
-              combined / "rescap" / f"{rescap}.spice",
-              combined / "rescap" / f"{rescap}__lin.spice"]
-    missing = [str(path) for path in files if not path.is_file()]
-    if missing:
-        pytest.fail(f"kit files missing: {', '.join(missing)}")
-
-    # nominal models, mismatch off
-    switches = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-                ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    return switches + [f".include {path}" for path in files]
+    try:
+        return tapload.corner_models(corner)
+    except BenchError as error:
+        pytest.fail(str(error))
 
 
 # copy of the design with the forced offset
