@@ -48,6 +48,10 @@ echo "span_op_mv = $&span_op_mv"
 * every point of the sweep must stay in the running state, the post checks the span
 * 5 C steps: the span's parabola peaks between two points by at most 2.5 C, which moves the box
 * figure by about 0.03 ppm/C, and the sweep takes half the time of 2.5 C steps
+* ngspice's temperature sweep never keeps its warm start here, even in 0.01 C steps: every point
+* falls back to gmin stepping. noopiter skips the cold Newton try before it and itl2=10 gives up
+* the warm start sooner; same figures, about half the time.
+option noopiter itl2=10
 dc temp -20 85 5
 let span = v(w_0) - v(w_n318)
 wrdata drift.dat span

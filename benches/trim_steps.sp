@@ -29,9 +29,11 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=10
 
-* Every point of a dc sweep runs a whole operating point under the kit's HSPICE mode, and KLU
-* takes a fifth off that.
-option klu
+* A code change defeats the sweep's warm start (the bit ties flip the DAC's decoder and switches in
+* one step), so nearly every point falls back to gmin stepping. noopiter skips the cold Newton try
+* before it and itl2=10 gives up the warm start sooner: the same taps to 1e-9 V, 50 s against 80 s
+* of analysis for a tt sweep.
+option noopiter itl2=10
 dc Vcode 0 63 1
 let code = v(code)
 let span = v(w_0) - v(w_n318)
