@@ -29,6 +29,8 @@ Imid_bottom w_n097 0 dc 0 ac 0
 
 .control
 set num_threads=1
+* KLU: the same iterations and figures as Sparse 1.3 in about half the time (failure note 36)
+option klu
 op
 
 * the post voids the run unless va, idd and the span show a running core

@@ -19,6 +19,8 @@ Xl6 w_n318 0 farl_tapload_n318
 
 .control
 set num_threads=1
+* KLU: the same iterations and figures as Sparse 1.3 in about half the time (failure note 36)
+option klu
 save v(vdd) v(xdut.va) v(w_p043) v(w_p039) v(w_p017) v(w_0) v(w_n097) v(w_n318) i(Vsrc)
 tran 0.2u 200u
 

@@ -26,6 +26,8 @@ Ck6 kk w_n318 20f
 
 .control
 set num_threads=1
+* KLU: the same iterations and figures as Sparse 1.3 in about half the time (failure note 36)
+option klu
 set wr_singlescale
 set wr_vecnames
 op

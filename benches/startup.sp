@@ -21,6 +21,8 @@ Xl6 w_n318 0 farl_tapload_n318
 
 .control
 set num_threads=1
+* KLU: the same iterations and figures as Sparse 1.3 in about half the time (failure note 36)
+option klu
 set wr_singlescale
 set wr_vecnames
 

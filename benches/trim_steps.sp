@@ -33,7 +33,7 @@ set numdgt=10
 * one step), so nearly every point falls back to gmin stepping. noopiter skips the cold Newton try
 * before it and itl2=10 gives up the warm start sooner: the same taps to 1e-9 V, 50 s against 80 s
 * of analysis for a tt sweep.
-option noopiter itl2=10
+option klu noopiter itl2=10
 dc Vcode 0 63 1
 let code = v(code)
 let span = v(w_0) - v(w_n318)

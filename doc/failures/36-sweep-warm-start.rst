@@ -18,10 +18,15 @@ and at every code step, where the bit ties flip the DAC's decoder and switches
 at once. Each point then cost about 450 Newton iterations. The extracted
 core's matrix was solved with Sparse 1.3, the default.
 
-**Fix.** KLU for every simulation (``[spice] options = "klu"`` in the
-configuration): the same iterations and figures, 14.5 s against 25.7 s of
-analysis for the function transient at tt. In trim_steps and drift,
-``option noopiter itl2=10``: no cold direct try before gmin stepping, and ten
-warm tries instead of fifty; the trim_steps taps agree to 1e-9 V and the tt
-sweep takes 50 s against 80 s. The warm start itself is not repaired: which
-node defeats it was not found.
+**Fix.** KLU in the decks that cost most (function, dc, drift, enable,
+startup, step, kick, trim_load, trim_steps): the same iterations and figures,
+14.5 s against 25.7 s of analysis for the function transient at tt, and the tt
+figures of function, drift, enable, step, kick and trim_steps equal to those
+of the run before. It is not set for every simulation: with ``[spice] options
+= "klu"`` the model bench's deck stopped at tt and ff_hot on "Warning:
+singular matrix: check node ...xstart.xqr2...#emitter" (the start-up
+replica's pnp, in the deck's first temperature sweep, at 1.62 V, by the count of operating points before it), which the runner
+rightly voids. In trim_steps and drift, ``option noopiter itl2=10``: no cold
+direct try before gmin stepping, and ten warm tries instead of fifty; the
+trim_steps taps agree to 1e-9 V and the tt sweep takes 50 s against 80 s. The
+warm start itself is not repaired: which node defeats it was not found.
