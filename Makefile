@@ -18,10 +18,10 @@ deps:
 function: layout
 	signoff sim signoff/farl.toml function --corner tt
 
-# pytest beside the model fit, then both configurations side by side; -O keeps each one's output whole
+# pytest beside both configurations, farl's after the model fit that its rebuilt check compares;
+# -O keeps each one's output whole
 check:
-	$(MAKE) -j 2 -O test model
-	$(MAKE) -j 2 -O runs
+	$(MAKE) -j 3 -O test runs
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -51,6 +51,9 @@ signoff: layout model
 	$(MAKE) -j 2 -O runs
 
 runs: $(RUNS)
+
+$(RUNS): layout
+signoff/farl.toml: model
 
 $(RUNS):
 	@echo "== signoff run $@"

@@ -51,32 +51,34 @@ echo "v_w_n318 = $&v(w_n318)"
 * injected at each string's end tap and then at a middle tap. The first alone would read the
 * string in parallel with the source's or sink's output resistance; the pair cancels it.
 * Only tap nets are used, so this also runs on the extracted core.
+* Two injections share an analysis: the end one at 0 degrees, the middle one at 90 degrees, so the
+* real part of a tap difference is the end injection's and the imaginary part the middle one's. At
+* 1 Hz every response is real to well under 1e-4, and each ac analysis costs a whole operating point.
 alter Iend_top acmag = 1
+alter Imid_top acmag = 1
+alter Imid_top acphase = 90
 ac lin 1 1 1
 let top_end_near_ohm = real(v(w_p017) - v(w_0))
 echo "top_end_near_ohm = $&top_end_near_ohm"
 let top_end_far_ohm = real(v(w_p043) - v(w_p017))
 echo "top_end_far_ohm = $&top_end_far_ohm"
-alter Iend_top acmag = 0
-alter Imid_top acmag = 1
-ac lin 1 1 1
-let top_mid_near_ohm = real(v(w_p017) - v(w_0))
+let top_mid_near_ohm = imag(v(w_p017) - v(w_0))
 echo "top_mid_near_ohm = $&top_mid_near_ohm"
-let top_mid_far_ohm = real(v(w_p043) - v(w_p017))
+let top_mid_far_ohm = imag(v(w_p043) - v(w_p017))
 echo "top_mid_far_ohm = $&top_mid_far_ohm"
+alter Iend_top acmag = 0
 alter Imid_top acmag = 0
 alter Iend_bottom acmag = 1
+alter Imid_bottom acmag = 1
+alter Imid_bottom acphase = 90
 ac lin 1 1 1
 let bottom_end_near_ohm = real(v(w_0) - v(w_n097))
 echo "bottom_end_near_ohm = $&bottom_end_near_ohm"
 let bottom_end_far_ohm = real(v(w_n097) - v(w_n318))
 echo "bottom_end_far_ohm = $&bottom_end_far_ohm"
-alter Iend_bottom acmag = 0
-alter Imid_bottom acmag = 1
-ac lin 1 1 1
-let bottom_mid_near_ohm = real(v(w_0) - v(w_n097))
+let bottom_mid_near_ohm = imag(v(w_0) - v(w_n097))
 echo "bottom_mid_near_ohm = $&bottom_mid_near_ohm"
-let bottom_mid_far_ohm = real(v(w_n097) - v(w_n318))
+let bottom_mid_far_ohm = imag(v(w_n097) - v(w_n318))
 echo "bottom_mid_far_ohm = $&bottom_mid_far_ohm"
 .endc
 .end

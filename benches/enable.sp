@@ -42,7 +42,9 @@ set wr_vecnames
 
 save v(vdd) v(en) v(w_p043) v(w_p039) v(w_p017) v(w_0) v(w_n097) v(w_n318) v(xdut.va) v(xdut.pg) i(Vsrc)
 + v(xdut.xbuf.first)
-tran 20n 200u
+* 100 ns print step: en_start moves by under 0.1 us against a 20 ns step (15.87 against 15.81 us at
+* tt) in a third of the time
+tran 100n 200u
 
 * supply current over the last 20 us with en low, and M6 held off
 echo "off_from_us = 30"
@@ -69,7 +71,7 @@ alterparam span_rest = 0
 alterparam v0_top = 1
 alterparam v0_rest = 1
 reset
-tran 20n 200u
+tran 100n 200u
 let en = v(en)
 let vsupply = v(vdd)
 let va = v(xdut.va)
@@ -83,7 +85,7 @@ alterparam span_rest = 1
 alterparam v0_top = 0
 alterparam v0_rest = 0
 reset
-tran 20n 200u
+tran 100n 200u
 let en = v(en)
 let vsupply = v(vdd)
 let va = v(xdut.va)

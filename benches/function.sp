@@ -22,7 +22,9 @@ set num_threads=1
 * KLU: the same iterations and figures as Sparse 1.3 in about half the time (failure note 36)
 option klu
 save v(vdd) v(xdut.va) v(w_p043) v(w_p039) v(w_p017) v(w_0) v(w_n097) v(w_n318) i(Vsrc)
-tran 0.2u 200u
+* 1 us print step: ngspice's own step control takes the power-up; 0.2 us held it to 1059 points
+* for the same settled taps (within 1 uV at tt) in 2.7 times the time
+tran 1u 200u
 
 * settled values, mean of the last 20 us
 meas tran va_v avg v(xdut.va) from=180u to=200u

@@ -442,8 +442,8 @@ Findings from the drawn core, the model and the datasheet
    * - RV15
      - Drift and DC rejection were judged at mid-scale only.
      - Drift and psrr_dc at the end-code pairs.
-     - none yet
-     - open, in signoff/pending
+     - rows drift_ends and psrr_dc_ends (the drift and psrr decks with ends = -1, span 000000 with V0 111111, and ends = +1, span 111111 with V0 000000, at every corner)
+     - built
    * - RV16
      - The out-side switches were not cascodes.
      - vc near 0.9 V puts 0.34 to 0.54 V across them.

@@ -228,7 +228,7 @@ def _edges(folder):
     return values["edge_1_us"] * 1e-6, values["phase_us"] * 1e-6, values["span_op_mv"] * 1e-3
 
 
-def _plot_taps(run, output, bench, title, caption, unit, scale_time, shown_fraction):
+def _plot_taps(run, output, bench, title, caption, unit, scale_time, shown_fraction, bands=True):
     """Each tap against its value just before the first edge, one panel a corner, over the first
     part of the phase."""
     figure, panels = plt.subplots(1, len(CORNERS), figsize=SIZE, dpi=DPI, sharey=True)
@@ -244,7 +244,7 @@ def _plot_taps(run, output, bench, title, caption, unit, scale_time, shown_fract
             axes.plot((time[shown] - edge) * scale_time, (taps[tap][shown] - before) * 1e3,
                       color=TAP_COLOURS[tap], linewidth=1, label=tap)
         band = SETTLE_FRACTION * span * 1e3
-        for level in (-band, band):
+        for level in (-band, band) if bands else ():
             axes.axhline(level, color="0.5", linestyle=":", linewidth=0.8)
         axes.set_title(f"{corner}, {SUPPLY_MV[corner] / 1000:.2f} V")
         axes.set_xlabel(f"time from the edge ({unit})")
@@ -253,7 +253,8 @@ def _plot_taps(run, output, bench, title, caption, unit, scale_time, shown_fract
     panels[0].set_ylabel("tap minus its value before (mV)")
     panels[-1].legend(loc="best", ncol=2)
     figure.suptitle(title, fontsize=9)
-    _save(figure, output, f"{caption} ({view(run)}), dotted lines at 0.1 % of span, from {source(run)}")
+    marks = ", dotted lines at 0.1 % of span" if bands else ""
+    _save(figure, output, f"{caption} ({view(run)}){marks}, from {source(run)}")
     return folders
 
 
@@ -265,6 +266,11 @@ def plot_step(run, output):
 def plot_kick(run, output):
     return _plot_taps(run, output, "kick", "Taps after a 50 fC kick into each (2.5 V through 20 fF, rising)",
                       "Kick", "ns", 1e9, 0.5)
+
+
+def plot_trim_load(run, output):
+    return _plot_taps(run, output, "trim_load", "Taps after both codes go 100000 to 011111 (1 ns edges, circuit running)",
+                      "Code change through the MSB carry", "us", 1e6, 0.25, bands=False)
 
 
 def plot_record(run, output):
@@ -317,6 +323,7 @@ PLOTS = {
     "plot_record.png": plot_record,
     "plot_step.png": plot_step,
     "plot_kick.png": plot_kick,
+    "plot_trim_load.png": plot_trim_load,
 }
 
 
