@@ -73,8 +73,10 @@ ro_n318 in model/farl_model_tt.inc, fitted by ``make model`` and committed in
 9ac8a9d).
 
 The taps other than w_0 are points on the ladder, so they must drive gates only.
-A DC load of 20 nA on w_n318 moves it by 4 mV. Each tap was simulated with 1 pF
-of nfet_01v8 gates (two w=10 l=6.7 devices) as its load.
+A DC load of 20 nA on w_n318 moves it by 4 mV. Each tap was simulated with a load
+of its own: two nfet_01v8 gates of l=6.7, w=16.8 on w_n318 and w=10.1 to 10.5
+on the others, at least 1 pF over the tap's own range at every corner (tap
+load record).
 
 The control pins are CMOS inputs that draw no current. They are static levels
 from the column processor, read high above half the supply.
@@ -112,7 +114,7 @@ Operating conditions
 At typical, with both trim codes at mid-scale, the settled taps are 0.9568,
 0.9519, 0.9245, 0.9021, 0.7801 and 0.4987 V (function bench at tt, in the run
 named under Results). The supply current, the V0 buffer and the trim DACs
-included, is 72.3 uA at tt, 64.7 uA at ss_cold and 81.8 uA at ff_hot. The span
+included, is 74.2 uA at tt, 66.5 uA at ss_cold and 83.9 uA at ff_hot. The span
 is 403.3 mV at tt, 0.8 % above 400 mV, because whole units can't centre it
 without moving the drift. The span trim takes it to 400 mV (see Trim and
 enable).
@@ -120,32 +122,33 @@ enable).
 Results
 -------
 
-The table below comes from ``.ci/run`` on a clean clone of commit 0d5b565, with
+The table below comes from ``.ci/run`` on a clean clone of commit 396f4a6, with
 an empty HOME, on 2026-12-23. It lists every row of ``signoff/farl.toml`` and
 ``signoff/farl_core.toml``, with the limit, the worst value (or the range, for
 two-sided and 3-sigma rows) and its corner. Mismatch rows are the mean plus or
 minus 3 sigma of 30 fixed-seed samples at tt, ss_cold and ff_hot.
 
 Every testbench of ``signoff/farl.toml`` runs the extracted farl_core (C-only
-extraction of the drawn core) with the start-up and the V0 buffer as
-schematic. The sign-off tool's own table calls these rows "on the schematic",
-because two of the three cells it lists are schematic. core_span and the
-layout checks come from ``signoff/farl_core.toml``, which extracts and
-simulates the drawn core alone. The model rows compare the compiled Verilog-A
+extraction of the drawn core) with the start-up, the V0 buffer, the enable
+switches and the trim DACs as schematic. The sign-off tool's own table calls
+these rows "on the schematic", because five of the six cells it lists are
+schematic. core_span and the layout checks come from
+``signoff/farl_core.toml``, which extracts and simulates the drawn core
+alone. The model rows compare the compiled Verilog-A
 model with that extracted core. snr is an estimate from .noise.
 
 .. include:: results.rst
 
-The rows v0, v0_mismatch, function_mismatch, tap_err_p043, tap_err_p039,
-tap_err_p017, tap_err_n097, model_drift, model_tap, psrr_hf, step_span,
-step_settle and kick_settle are the project's own,
-added for cases found after the plan was fixed. They gate like the
-specification's rows.
+Every row after model_agree and the three stretch rows (from v0 on) is the
+project's own, added for cases found after the plan was fixed; they gate like
+the specification's rows.
 
-Both planted circuit faults are caught in the same run. One Q2 left open takes
-the drift to 105.6 to 108.9 ppm/C (spec:drift), and w_p017 one ladder unit low
-takes the model's tap error to 0.556 to 0.558 % (spec:model_tap). The layout
-fault, a ladder unit strapped into the wrong segment, fails LVS.
+The planted faults are caught in the same run. One Q2 left open takes the
+drift to 104.9 to 107.6 ppm/C (spec:drift), w_p017 one ladder unit low takes
+the model's tap error to 0.556 to 0.558 % (spec:model_tap), and the register
+faults trim_bit_order and trim_short_word fail 555 and 20 of its testbench
+checks (spec:logic_failures). The layout fault of farl_core, a ladder unit
+strapped into the wrong segment, fails LVS.
 
 Layout
 ------
@@ -180,8 +183,8 @@ and the dots the function testbench's nominal run.
 
 Span after the supply ramp starts, for 10 and 100 us ramps at -20 and 85 C.
 The taps are not valid during the ramp, and every tap is within 1 % of span
-of its final value by 24.9 us after the supply reaches 1.62 V in the worst
-case (the startup row). Before the core starts, the ladder has no sink and
+of its final value by 21.0 us after the supply reaches 1.62 V in the worst
+case (the startup row, ss_cold, 10 us ramp, -20 C). Before the core starts, the ladder has no sink and
 every tap floats up to about 0.15 V below vdd. When the core starts, the kick
 can hold pg low for about 2 us after va passes its release point, every
 mirror then runs near twice its current for several us, and the taps swing
@@ -239,8 +242,9 @@ In use
 
 The column processor moves the supply and kicks the taps while the reference
 runs. Three testbenches show what the taps do then. Each runs the extracted
-core with the start-up and the V0 buffer as schematic, with 1 pF of gates on
-every tap and the supply behind 10 ohm, at tt, ss_cold and ff_hot. The figures
+core with the start-up, the V0 buffer, the enable switches and the trim DACs
+as schematic, each tap's own load (at least 1 pF of gates over its range) and
+the supply behind 10 ohm, at tt, ss_cold and ff_hot. The figures
 come from the CI run named under Results.
 
 .. list-table::
@@ -254,27 +258,27 @@ come from the CI run named under Results.
      - project row
    * - ac on the supply, 100 kHz to 10 MHz
      - least span rejection (psrr_hf)
-     - 27.5 dB
-     - 24.9 dB
-     - 27.6 dB
+     - 28.2 dB
+     - 26.4 dB
+     - 28.2 dB
      - at least 20 dB
    * - 50 mV supply step up and down, 1 ns edges
      - largest span excursion (step_span)
-     - 1.67 mV
-     - 2.26 mV
-     - 1.58 mV
+     - 1.53 mV
+     - 1.94 mV
+     - 1.47 mV
      - at most 8 mV
    * - the same
      - last tap within 0.1 % of span (step_settle)
-     - 3.04 us
-     - 4.45 us
-     - 1.55 us
+     - 3.18 us
+     - 4.72 us
+     - 2.00 us
      - at most 2 us, open
    * - 2.5 V step through 20 fF into every tap
      - last tap within 0.1 % of span (kick_settle)
-     - 1104 ns
-     - 1175 ns
-     - 1014 ns
+     - 1496 ns
+     - 1578 ns
+     - 1378 ns
      - at most 2000 ns
 
 The V0 buffer has cascode compensation, so the gate of its output device
@@ -284,7 +288,8 @@ of span in under 30 ns. What remains is a slow tail of the core current: after
 a step up, every tap and v0ref sit up to 1.3 mV low at ss_cold and come back
 with the core loop's time constant (about 2.4 us). The down step settles in
 under 0.11 us at every corner. The trim DACs' feed and switch rail add a
-little to pg, so the tail at ff_hot now reaches 1.55 us. The tail comes from the error amplifier's input
+little to pg, and with each tap's own load the tail at ff_hot reaches 2.00
+us (1.998 us, inside the row). The tail comes from the error amplifier's input
 pair, whose well is on vdd, and from pg's wiring capacitance to the
 substrate. The attempts to remove it are in the start-up and step tail record,
 and the row step_settle stays open.
@@ -292,7 +297,7 @@ and the row step_settle stays open.
 .. image:: plot_step.png
 
 The kick is settled by the ladder's own RC. The 113-unit segment against the
-1 pF taps has a slow mode of about 220 ns, and w_n318, the kernel's centre
+taps' loads has a slow mode of a few hundred ns, and w_n318, the kernel's centre
 weight, takes the longest. Each tap's peak (the larger of the rising and the
 falling kick, signed) and its settling time to 0.1 % of span:
 
@@ -305,90 +310,95 @@ falling kick, signed) and its settling time to 0.1 % of span:
      - settling, ss_cold
      - settling, ff_hot
    * - w_p043
-     - -45.1 mV
-     - 238 ns
-     - 276 ns
-     - 319 ns
+     - -44.6 mV
+     - 243 ns
+     - 282 ns
+     - 299 ns
    * - w_p039
-     - -46.8 mV
-     - 235 ns
-     - 274 ns
-     - 312 ns
+     - -46.3 mV
+     - 239 ns
+     - 277 ns
+     - 291 ns
    * - w_p017
-     - -47.0 mV
-     - 188 ns
-     - 222 ns
-     - 290 ns
+     - -46.0 mV
+     - 192 ns
+     - 225 ns
+     - 272 ns
    * - w_0
-     - +32.9 mV
-     - 288 ns
-     - 302 ns
-     - 270 ns
+     - +32.4 mV
+     - 280 ns
+     - 293 ns
+     - 262 ns
    * - w_n097
-     - -47.5 mV
-     - 886 ns
-     - 954 ns
-     - 807 ns
+     - -45.2 mV
+     - 1156 ns
+     - 1235 ns
+     - 1057 ns
    * - w_n318
-     - -58.2 mV
-     - 1104 ns
-     - 1175 ns
-     - 1014 ns
+     - -36.7 mV
+     - 1496 ns
+     - 1578 ns
+     - 1378 ns
 
 .. image:: plot_kick.png
 
 Trim and enable
 ---------------
 
-Two 5-bit DACs trim the span and V0 once at test, with the codes on pins
-(span_b4 to span_b0 and v0_b4 to v0_b0). Each DAC adds a signed current beside
+Two 6-bit DACs trim the span and V0 once at test, with the codes on pins
+(span_b5 to span_b0 and v0_b5 to v0_b0). Each DAC adds a signed current beside
 one of the core's mirrors: the span DAC at the diode that sets the ladder's
 source and sink, so no tap ratio moves, and the V0 DAC into Rv0, so every tap
-moves with V0 while the span stays. The net current is (2 code - 32) units, so
-mid-scale (10000) adds nothing and each code step is a fixed fraction of the
-core current. Both DACs are binary-weighted NMOS units on a gate node of their
-own, fed from pg by one small pfet (trim record).
+moves with V0 while the span stays. The net current is (2 code - 64) units, so
+mid-scale (100000) adds nothing and each code step is a fixed fraction of the
+core current. Both DACs are NMOS units on a gate node of their own, fed from
+pg; the top three bits are thermometer coded into seven segments of 8 units,
+and the switches swing between vss and a rail (vc) held by one core unit of
+current and 1 pF, so a code change moves every tap from its old value towards
+its new one (trim record).
 
-The steps below come from the trim_steps testbench at tt in the CI run named
-under Results (every code of one DAC with the other at mid-scale, each step in
-% of the mid-scale value).
+The steps below come from the trim_steps testbench: both DACs stepped
+together through all 64 codes in one sweep of the whole circuit, 30 mismatch
+samples at tt, each step in % of the sample's mid-scale value, judged as 3
+sigma about the mean (CI run named under Results). Without mismatch the span
+step is 0.137 % and the V0 step 0.102 % at tt.
 
 .. list-table::
    :header-rows: 1
 
-   * - trim
-     - step, smallest to largest
-     - code 00000
-     - code 11111
+   * - trim, 3 sigma of 30 samples at tt
+     - largest step (high end)
+     - smallest step (low end)
+     - code 000000 (high end)
+     - code 111111 (low end)
      - project rows
    * - span
-     - 0.268 to 0.274 %
-     - -4.32 %
-     - +4.03 %
-     - steps at most 0.3 %, ends beyond -4 and +4 %
+     - 0.192 %
+     - 0.075 %
+     - -4.24 %
+     - +4.10 %
+     - steps at most 0.3 % and above 0.01 %, ends beyond -4 and +4 %
    * - V0
-     - 0.194 to 0.198 %
-     - -3.14 %
-     - +2.93 %, open
-     - steps at most 0.2 %, ends beyond -3 and +3 %
+     - 0.149 %
+     - 0.058 %
+     - -3.15 %
+     - +3.04 %
+     - steps at most 0.2 % and above 0.01 %, ends beyond -3 and +3 %
 
-Code 11111 is only 15 steps above mid-scale, so V0's upper end can reach +3 %
-with steps of at most 0.2 % only if every step is exactly 0.2 %. The row v0_hi
-stays open in ``signoff/pending`` (trim record). At ss_cold and ff_hot the span
-step is 13 % smaller and 11 % larger than at tt, and the V0 step 5 % smaller
-and 4 % larger (trim record, mean steps of run b4), because the DACs' feed is a
-narrow device and the core unit a wide one. The trimmed rows below include
-that.
+Every sample is monotonic: the smallest step of any of the 30 samples is
+0.079 % (span) and 0.061 % (V0), from each sample's post output in the same run.
+At ss_cold and ff_hot the steps are within -1.9 and +1.4 % of their tt
+value (trim record), so the trimmed rows below hold at every corner.
 
 To trim a part, measure its span and V0 at 27 C and 1.8 V with both codes at
 mid-scale, then move each code by the rounded ratio of its error to its step.
 For example, a part that reads a span of 404.6 mV is 1.15 % high, which is
-4.2 steps of 0.270 %, so its span code is 16 - 4 = 12 (01100) and its span
-becomes about 400.2 mV. If it reads V0 = 894.0 mV, that is 0.67 % low, 3.4
-steps of 0.1956 %, so its V0 code is 16 + 3 = 19 (10011) and V0 becomes
-about 899.2 mV. The trim bench does exactly this for 30 mismatch samples at
-each process corner and judges the result there and at the corner's own
-temperature and supply.
+8.4 steps of 0.137 %, so its span code is 32 - 8 = 24 (011000) and its span
+becomes about 400.2 mV. If it reads V0 = 894.5 mV, that is 0.61 % low, 6.0
+steps of 0.102 %, so its V0 code is 32 + 6 = 38 (100110) and V0 becomes about
+900.0 mV. The trim bench does exactly this for 30 mismatch samples at each
+process corner (with each sample's own measured steps) and judges the result
+there and at the corner's own temperature and supply.
 
 Trimmed figures, 3-sigma ranges of 30 mismatch samples at each process corner
 (trim testbench, CI run named under Results):
@@ -402,32 +412,61 @@ Trimmed figures, 3-sigma ranges of 30 mismatch samples at each process corner
      - span at the corner
      - V0 at the corner
    * - tt
-     - 398.9 to 401.2 mV
-     - 898.2 to 901.6 mV
+     - 399.5 to 400.5 mV
+     - 899.0 to 901.0 mV
      - as at 27 C
      - as at 27 C
    * - ss_cold
-     - 399.2 to 401.7 mV
-     - 898.0 to 902.1 mV
-     - 398.4 to 402.0 mV
-     - 896.2 to 903.0 mV
+     - 399.5 to 400.6 mV
+     - 899.1 to 901.1 mV
+     - 398.7 to 400.8 mV
+     - 897.0 to 902.3 mV
    * - ff_hot
-     - 398.3 to 401.5 mV
-     - 897.9 to 902.1 mV
-     - 396.9 to 401.1 mV
-     - 895.8 to 900.6 mV
+     - 399.4 to 400.5 mV
+     - 899.4 to 900.9 mV
+     - 398.3 to 400.1 mV
+     - 896.1 to 900.6 mV
    * - project row
      - 398 to 402 mV
      - 895.5 to 904.5 mV
      - 396 to 404 mV
      - 891 to 909 mV
 
-Before trim the same 90 samples ranged from 395.2 to 409.2 mV (span) and 885.6
-to 915.6 mV (V0), lowest to highest. At the end codes the source, the sink and the buffer keep their
-room (trim_ends testbench): vdd - w_p043 is at least 0.636 V (ss_cold, both
-codes 11111), w_n318 at least 0.451 V (ff_hot, span 11111 with V0 00000,
-where the sink's cascodes were biased for 0.45 V) and vdd - w_0 at least
-0.692 V (ss_cold), while Isrc/Isink stays within 0.063 % of span.
+Before trim the same 90 samples ranged from 395.6 to 409.5 mV (span) and 886.4
+to 915.4 mV (V0), lowest to highest, and the picked codes from 15 to 40
+(span) and 16 to 47 (V0). At the end codes the source, the sink and the
+buffer keep their room (trim_ends testbench): vdd - w_p043 is at least
+0.632 V (ss_cold, both codes 111111), w_n318 at least 0.451 V (ff_hot, span
+111111 with V0 000000, where the sink's cascodes were biased for 0.45 V) and
+vdd - w_0 at least 0.689 V (ss_cold), while Isrc/Isink stays within 0.064 %.
+At the two end pairs (span 000000 with V0 111111, and span 111111 with V0
+000000) the drift is at most 25.0 ppm/C and psrr_dc at least 61.4 dB (rows
+drift_ends and psrr_dc_ends, both at ss_cold with span 000000).
+
+A code change on a running circuit, both codes 100000 to 011111 (the MSB
+carry, where the most switches change over) with 1 ns edges and back
+(trim_load testbench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - furthest any tap leaves the band between its old and new value
+     - every tap within 0.1 % of span of its final value
+   * - tt
+     - 0.023 % of span
+     - 1.47 us
+   * - ss_cold
+     - 0.018 %
+     - 1.56 us
+   * - ff_hot
+     - 0.027 %
+     - 1.36 us
+   * - project row
+     - at most 0.05 %
+     - at most 10 us
+
+.. image:: plot_trim_load.png
 
 With en low, pg is held at vdd, which turns off every mirror, the error
 amplifier, the buffer's bias and both DACs. The buffer's output device is held
@@ -441,25 +480,37 @@ start-up is released and starts the core.
 
    * - corner
      - supply current with en low (idd_off)
-     - en rising to every tap within 1 % of span (enable_start)
+     - en rising to every tap within 1 % of span, mid-scale (enable_start)
+     - the same, span 000000 with V0 111111
+     - the same, span 111111 with V0 000000
    * - tt
-     - 0.45 nA
-     - 16.2 us
+     - 0.51 nA
+     - 15.9 us
+     - 15.8 us
+     - 15.3 us
    * - ss_cold
-     - 0.15 nA
-     - 19.6 us
+     - 0.18 nA
+     - 17.9 us
+     - 14.2 us
+     - 16.3 us
    * - ff_hot
-     - 50.5 nA
-     - 14.6 us
+     - 51.6 nA
+     - 15.1 us
+     - 15.5 us
+     - 15.0 us
    * - project row
      - at most 1 uA
+     - at most 50 us
+     - at most 50 us
      - at most 50 us
 
 The figures come from the enable testbench in the CI run named under Results:
 vdd settled from the start, en low for 50 us (idd_off is the mean from 30 to
-50 us), then en rising in 5 ns behind 1 kOhm. At ff_hot most of idd_off is the
-buffer's output device leaking at VSG 0 into the w_0 pull-down. The start-up
-on a supply ramp is unchanged by en, which is then tied high.
+50 us), then en rising in 5 ns behind 1 kOhm, and the same again at the two
+end pairs, where the DACs' gate node g must charge before their current is
+right. At ff_hot most of idd_off is the buffer's output device leaking at VSG
+0 into the w_0 pull-down. The start-up on a supply ramp is unchanged by en,
+which is then tied high.
 
 Trim register
 -------------
@@ -474,8 +525,13 @@ puts both codes at mid-scale (100000), the untrimmed circuit. The column
 processor keeps each part's trimmed codes in its own storage and loads them
 again after every reset, and the taps run at mid-scale until then. rst_n
 must be held low through the supply ramp, so that the register starts from
-its reset and not from whatever its flops powered up in. [The time from the
-load edge to valid taps is given here from the trim_load testbench.]
+its reset and not from whatever its flops powered up in. The taps follow a
+load edge at once: after a one-step change through the MSB carry, where the
+most switches change over, every tap is within 0.1 % of span of its final
+value 1.56 us after the code pins change at the worst corner (ss_cold,
+trim_load testbench, table in the trim section). Larger code changes were
+not timed on their own; the co-simulation loads the example word below and
+judges the taps about 59 us after its load edge (row cosim_step).
 
 .. list-table::
    :header-rows: 1
@@ -508,9 +564,9 @@ load edge to valid taps is given here from the trim_load testbench.]
      - static between loads
 
 A word is twelve bits, span_code[5] first and v0_code[0] last, followed by
-one clock with trim_load high. For example, span code 101100 (12 steps above
-mid-scale) and V0 code 011010 (6 steps below) go in as 1, 0, 1, 1, 0, 0, 0,
-1, 1, 0, 1, 0 on twelve rising edges of trim_clk with trim_load low, and
+one clock with trim_load high. For example, span code 011000 (8 steps below
+mid-scale) and V0 code 100110 (6 steps above), the worked example of the trim
+section, go in as 0, 1, 1, 0, 0, 0, 1, 0, 0, 1, 1, 0 on twelve rising edges of trim_clk with trim_load low, and
 trim_load is then raised for a thirteenth edge. A load edge is taken only
 when a whole word has come in since the last load edge or reset:
 
@@ -534,7 +590,7 @@ or reset (row logic_failures). The planted faults trim_bit_order (a shift
 that takes its bits in the wrong order) and trim_short_word (a load taken
 after eleven bits) each fail them. The cosim testbench runs the register in
 ngspice's d_cosim beside the whole circuit (rows cosim_reset_span,
-cosim_reset_v0, cosim_load, cosim_step).
+cosim_reset_v0, cosim_load, cosim_step, cosim_step_v0).
 
 The register is hardened by the kit's stock OpenROAD flow on sky130_fd_sc_hd
 (``python3 -m farl.flow_bench``, flow/), timed at the slow (ss, 100 C, 1.60 V)
@@ -568,8 +624,9 @@ the logic testbenches on the routed netlist with the kit's cell models.
      - 2,310 um2, 1,338 um2
      - reported
 
-These figures are from ``signoff sim signoff/farl.toml flow`` at commit
-4cf9205 (flow record). LVS of the routed block is open, since the flow's own
+These figures are from the flow bench in the CI run named under Results (its
+command log gives the cell area), and equal those of commit 4cf9205 in the
+flow record. LVS of the routed block is open, since the flow's own
 LVS fails as installed, and the gate-level testbenches stand in for it.
 
 Model
@@ -596,8 +653,8 @@ extracted core. It sweeps -20 to 85 C in 7.5 C steps at 1.62 V, 1.98 V and the
 corner's own supply, fits s0, a, b (and v00, v0a, v0b) through -20, 32.5 and
 85 C, takes r_tap at 27 C, p and v0p from 10 mV supply steps, and each output
 resistance from a small load current (20 nA on the ladder taps, 1 uA on w_0).
-ks and kv, the relative change a code step, come from both trims at codes 0
-and 31 at 27 C; the DACs are linear in the code (see Trim and enable).
+ks and kv, the relative change a code step, come from both trims at codes
+000000 and 111111 at 27 C; the DACs are linear in the code (see Trim and enable).
 It then runs the compiled model in ngspice at the same other points, 12
 temperatures at each supply: 36 points at tt, and 24 at ss_cold and ff_hot,
 whose own supply is one of the two ends. It prints the model's worst span error, the
@@ -615,22 +672,22 @@ error at 27 C and the record's zero-crossing shift.
      - p (1/V)
    * - tt
      - model/farl_model_tt.inc
-     - 403.32
-     - -2.71e-6
+     - 403.33
+     - -2.81e-6
      - -5.38e-7
-     - -4.50e-4
+     - -4.40e-4
    * - ss_cold
      - model/farl_model_ss_cold.inc
      - 403.71
-     - -4.60e-6
+     - -4.59e-6
      - -5.37e-7
-     - -7.53e-4
+     - -7.06e-4
    * - ff_hot
      - model/farl_model_ff_hot.inc
      - 403.00
-     - -1.04e-6
-     - -5.36e-7
-     - -2.29e-4
+     - -1.21e-6
+     - -5.37e-7
+     - -2.53e-4
 
 The cards are written by ``make model`` into build/model/ and copied into
 model/ by ``make params``. The sign-off run checks that the committed cards
@@ -642,8 +699,8 @@ equal the ones just fitted. To use the model in ngspice:
 
     * in the deck
     .include model/farl_model_tt.inc
-    * en high, both codes at mid-scale (10000)
-    Nref vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 vdd vdd 0 0 0 0 vdd 0 0 0 0 farl_tt
+    * en high, both codes at mid-scale (100000)
+    Nref vdd 0 w_p043 w_p039 w_p017 w_0 w_n097 w_n318 vdd vdd 0 0 0 0 0 vdd 0 0 0 0 0 farl_tt
 
     * in .control, before the first analysis
     pre_osdi farl_model.osdi

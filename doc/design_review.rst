@@ -432,18 +432,22 @@ Findings from the drawn core, the model and the datasheet
        4.6 mV the wrong way.
      - vc on one core unit of feed with 1 pF, drivers with balanced edges.
      - trim_load (rows trim_load_excursion, trim_load_settle)
-     - built, CI figures pending
+     - met: at most 0.027 % of span beyond the band, settled in 1.56 us
+       (CI run of commit 396f4a6)
    * - RV14
      - Steps under unit mismatch exceeded their limits in 13 and 28 of 30 DACs.
      - Six bits, top three thermometer coded, steps judged as 3 sigma of 30
        samples.
      - trim_steps with samples = 30
-     - built, CI figures pending
+     - met at 3 sigma: span steps 0.075 to 0.192 %, ends -4.24 and +4.10 %;
+       V0 steps 0.058 to 0.149 %, ends -3.15 and +3.04 % (CI run of commit
+       396f4a6)
    * - RV15
      - Drift and DC rejection were judged at mid-scale only.
      - Drift and psrr_dc at the end-code pairs.
      - rows drift_ends and psrr_dc_ends (the drift and psrr decks with ends = -1, span 000000 with V0 111111, and ends = +1, span 111111 with V0 000000, at every corner)
-     - built
+     - met: at most 25.0 ppm/C and at least 61.4 dB (ss_cold, span 000000;
+       CI run of commit 396f4a6)
    * - RV16
      - The out-side switches were not cascodes.
      - vc near 0.9 V puts 0.34 to 0.54 V across them.
@@ -473,5 +477,6 @@ Findings from the drawn core, the model and the datasheet
      - 3,840 re-parsed operating points would take 24 to 48 minutes of CI.
      - One dc sweep of a decoded code through all 64 codes of both DACs.
      - trim_steps, CI time
-     - built; each point still costs a whole operating point under the kit's
-       HSPICE mode, about 94 s a sample
+     - built; every code step still falls back to gmin stepping (about 50
+       to 60 s a sample with KLU, noopiter and itl2=10), and CI stays over
+       its 20 minutes (pending ci_time, failure note 36)

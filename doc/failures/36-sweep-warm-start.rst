@@ -1,5 +1,5 @@
-Sweeps that start every point cold
-==================================
+Sweeps that start every point cold, and CI over its time
+========================================================
 
 **Seen.** The CI run of commit 022066d took 2906 s against 20 minutes, and
 its farl spec took 2391 s. A whole ``signoff run signoff/farl.toml`` of commit
@@ -11,22 +11,45 @@ point of a trim_steps or drift sweep printed "Starting dynamic gmin stepping":
 
 **Cause.** ngspice's dc sweep first tries Newton from the last point's
 solution (ITL2 iterations) and, when that fails, runs a whole operating point
-from cold: a direct Newton try of ITL1 iterations, then gmin stepping. Here
-the warm start fails at every temperature point, even in 0.01 C steps (a
-single nfet, resistor or pnp from the kit keeps it, so it is this circuit's),
-and at every code step, where the bit ties flip the DAC's decoder and switches
-at once. Each point then cost about 450 Newton iterations. The extracted
-core's matrix was solved with Sparse 1.3, the default.
+from cold: a direct Newton try of ITL1 iterations, then gmin stepping, about
+450 Newton iterations in all. In the temperature sweep the warm start fails at
+every point, even in 0.01 C steps. A single nfet, resistor or pnp of the kit,
+and the start-up's pfet into four pnp, keep it. The same drift deck run by
+hand without the ``.spiceinit`` that signoff writes (so without
+``ngbehavior=hsa``) needed gmin stepping only twice in seven points (1220
+iterations against 3883), so the HSPICE compatibility mode is the likely
+cause; it cannot be dropped, because the kit needs it at ss_cold (a negative
+Pclm otherwise). In the code sweep the warm start fails at every code step
+with or without that mode: the bit ties flip the DAC's decoder and switches at
+once, and even steps of 1/16 code with the bits ramped left 85 of 1009 points
+to gmin stepping. An ``rshunt`` of 1e13 ohm or ``bypass=0`` changed nothing.
 
-**Fix.** KLU in the decks that cost most (function, dc, drift, enable,
-startup, step, kick, trim_load, trim_steps): the same iterations and figures,
-14.5 s against 25.7 s of analysis for the function transient at tt, and the tt
-figures of function, drift, enable, step, kick and trim_steps equal to those
-of the run before. It is not set for every simulation: with ``[spice] options
-= "klu"`` the model bench's deck stopped at tt and ff_hot on "Warning:
-singular matrix: check node ...xstart.xqr2...#emitter" (the start-up
-replica's pnp, in the deck's first temperature sweep, at 1.62 V, by the count of operating points before it), which the runner
-rightly voids. In trim_steps and drift, ``option noopiter itl2=10``: no cold
-direct try before gmin stepping, and ten warm tries instead of fifty; the
-trim_steps taps agree to 1e-9 V and the tt sweep takes 50 s against 80 s. The
-warm start itself is not repaired: which node defeats it was not found.
+**Fix, first attempt (commit 35b8093).** KLU in the decks that cost most
+(function, dc, drift, enable, startup, step, kick, trim_load, trim_steps): the
+same iterations and figures, 14.5 s against 25.7 s of analysis for the
+function transient at tt. It is not set for every simulation: with
+``[spice] options = "klu"`` the model bench's deck stopped at tt and ff_hot
+on "Warning: singular matrix: check node ...xstart.xqr2...#emitter" (the
+start-up replica's pnp, in the deck's first temperature sweep, at 1.62 V, by
+the count of operating points before it), which its runner rightly voids. In
+trim_steps and drift, ``option noopiter itl2=10``: no cold direct try before
+gmin stepping and ten warm tries instead of fifty; the trim_steps taps agree
+to 1e-9 V and the tt sweep took 50 s against 80 s. CI: 24 min 12 s.
+
+**Fix, second attempt (commit 396f4a6).** The function transient prints
+every 1 us instead of 0.2 us, which had capped ngspice's own step (282 points
+against 1059, the settled taps within 1 uV at tt, 2.7 times faster). The
+enable transients print every 100 ns instead of 20 ns (en_start 15.87 against
+15.81 us at tt, a third of the time). The dc deck takes its four ladder
+injections in two ac analyses, one at 0 and one at 90 degrees, since each
+analysis costs a cold operating point (the string resistances agree to 0.3
+ohm in 154 kohm at ss_cold). pytest runs beside the sign-off runs. CI: 28 min
+37 s, on the same machine running slower: its four faults took 268 s against
+187 s with the same work, and one fixed trim_steps deck took 61 s on an idle machine
+after it against 50 s before it.
+
+**Still open.** The CI time stays in ``signoff/pending`` (ci_time). KLU in the
+trim bench's decks saved nothing (one trimmed deck took 12.4 s with and
+without it). What is
+left is the warm start itself, under the compatibility mode, and the per-run
+cost of about 420 runs, each parsing the kit and the extracted core.

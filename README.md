@@ -77,7 +77,7 @@ sizes are in `design/gmid/`, swept by `farl/gmid.py`.
 
 ## Results
 
-Main figures from `.ci/run` on a clean clone of commit 0d5b565 on 2026-12-23,
+Main figures from `.ci/run` on a clean clone of commit 396f4a6 on 2026-12-23,
 with shared/ beside it, both trim codes at mid-scale unless a row trims. The
 datasheet (doc/datasheet.rst) lists every row of both configurations with its
 corner, source and run, the area, the model and the plots. "Extracted core"
@@ -86,48 +86,49 @@ enable switches and trim DACs as schematic.
 
 | row | limit | worst | corner | source |
 |---|---|---|---|---|
-| span, 3 sigma of 30 samples | 380 to 420 mV | 392.8 to 413.4 mV | ff_hot, ss_cold | extracted core |
+| span, 3 sigma of 30 samples | 380 to 420 mV | 392.9 to 413.3 mV | ff_hot, ss_cold | extracted core |
 | tap_err, 3 sigma of 30 samples | at most 0.5 % of span | 0.181 % | tt | extracted core |
 | drift, box method | at most 60 ppm/C | 20.0 ppm/C | ss_cold | extracted core |
-| psrr_dc | at least 45 dB | 69.2 dB | ss_cold | extracted core |
-| psrr_100k (stretch) | at least 30 dB | 41.5 dB | ss_cold | extracted core |
-| snr, 10 Hz to 1 MHz (estimate from .noise) | at least 60 dB | 67.8 dB | ss_cold | extracted core |
-| startup | at most 50 us | 24.9 us | ss_cold, 10 us ramp, -20 C | extracted core |
-| idd, judged at tt | at most 120 uA | 72.3 uA | tt | extracted core |
-| model_agree | at most 0.3 % | 0.0100 % | ss_cold | model against extracted core |
-| psrr_hf, 100 kHz to 10 MHz (project) | at least 20 dB | 24.9 dB | ss_cold | extracted core |
-| step_span, 50 mV supply step (project) | at most 8 mV | 2.26 mV | ss_cold | extracted core |
-| step_settle, to 0.1 % of span (project) | at most 2 us | 4.45 us, missed | ss_cold | extracted core |
-| kick_settle, 50 fC into every tap (project) | at most 2000 ns | 1175 ns | ss_cold | extracted core |
-| trim_span, trimmed at 27 C and 1.8 V, 3 sigma (project) | 398 to 402 mV | 398.3 to 401.7 mV | ff_hot, ss_cold | extracted core |
-| trim_v0, the same (project) | 895.5 to 904.5 mV | 897.9 to 902.1 mV | ff_hot, ss_cold | extracted core |
-| trim_span_corner, at the corner's own temperature and supply (project) | 396 to 404 mV | 396.9 to 402.0 mV | ff_hot, ss_cold | extracted core |
-| trim_v0_corner, the same (project) | 891 to 909 mV | 895.8 to 903.0 mV | ff_hot, ss_cold | extracted core |
-| span steps and ends (project, tt) | steps at most 0.3 %, ends beyond -4 and +4 % | 0.268 to 0.274 %, -4.32 and +4.03 % | tt | extracted core |
-| V0 steps and ends (project, tt) | steps at most 0.2 %, ends beyond -3 and +3 % | 0.194 to 0.198 %, -3.14 and +2.93 % (v0_hi missed) | tt | extracted core |
-| idd_off, en low (project) | at most 1 uA | 0.051 uA | ff_hot | extracted core |
-| enable_start, en rising (project) | at most 50 us | 19.6 us | ss_cold | extracted core |
-| logic_failures, the register's testbenches (project) | 0 | 0 of 705 checks | | Icarus |
-| cosim, code after power-up / load errors / span step error (project) | 10000 / 0 / within 0.05 % | 10000 / 0 / 0.0035 % | tt | extracted core and register in d_cosim |
-| flow, routing violations / setup slack slow, fast / hold slack slow, fast (project) | 0 / at least 0 | 0 / 37.5, 38.9 ns / 0.85, 0.23 ns | | OpenROAD, sky130hd |
-| flow_area (stretch) | reported | 1,501 um2 | | OpenROAD |
+| psrr_dc | at least 45 dB | 69.5 dB | ss_cold | extracted core |
+| psrr_100k (stretch) | at least 30 dB | 42.5 dB | ss_cold | extracted core |
+| snr, 10 Hz to 1 MHz (estimate from .noise) | at least 60 dB | 68.1 dB | ss_cold | extracted core |
+| startup | at most 50 us | 21.0 us | ss_cold, 10 us ramp, -20 C | extracted core |
+| idd, judged at tt | at most 120 uA | 74.2 uA | tt | extracted core |
+| model_agree | at most 0.3 % | 0.0107 % | ss_cold | model against extracted core |
+| psrr_hf, 100 kHz to 10 MHz (project) | at least 20 dB | 26.4 dB | ss_cold | extracted core |
+| step_span, 50 mV supply step (project) | at most 8 mV | 1.94 mV | ss_cold | extracted core |
+| step_settle, to 0.1 % of span (project) | at most 2 us | 4.72 us, missed | ss_cold | extracted core |
+| kick_settle, 50 fC into every tap (project) | at most 2000 ns | 1578 ns | ss_cold | extracted core |
+| trim_span, trimmed at 27 C and 1.8 V, 3 sigma (project) | 398 to 402 mV | 399.4 to 400.6 mV | ff_hot, ss_cold | extracted core |
+| trim_v0, the same (project) | 895.5 to 904.5 mV | 899.0 to 901.1 mV | tt, ss_cold | extracted core |
+| trim_span_corner, at the corner's own temperature and supply (project) | 396 to 404 mV | 398.3 to 400.8 mV | ff_hot, ss_cold | extracted core |
+| trim_v0_corner, the same (project) | 891 to 909 mV | 896.1 to 902.3 mV | ff_hot, ss_cold | extracted core |
+| span steps and ends, 3 sigma of 30 samples (project) | steps at most 0.3 % and above 0.01 %, ends beyond -4 and +4 % | steps 0.075 to 0.192 %, ends -4.24 and +4.10 % | tt | extracted core |
+| V0 steps and ends, 3 sigma of 30 samples (project) | steps at most 0.2 % and above 0.01 %, ends beyond -3 and +3 % | steps 0.058 to 0.149 %, ends -3.15 and +3.04 % | tt | extracted core |
+| trim_load, code change through the MSB carry (project) | excursion at most 0.05 % of span, settled within 10 us | 0.027 %, 1.56 us | ff_hot, ss_cold | extracted core |
+| drift and psrr_dc at the end-code pairs (project) | at most 60 ppm/C, at least 45 dB | 25.0 ppm/C, 61.4 dB | ss_cold | extracted core |
+| idd_off, en low (project) | at most 1 uA | 0.052 uA | ff_hot | extracted core |
+| enable_start, en rising, mid-scale and both end pairs (project) | at most 50 us | 17.9 us | ss_cold | extracted core |
+| logic_failures, the register's testbenches (project) | 0 | 0 of 829 checks | | Icarus |
+| cosim, codes after power-up / load errors / span and V0 move against the same sample (project) | 100000 / 0 / within 0.05 % | 100000 / 0 / 4.9e-6 and 4.9e-7 % | tt | extracted core and register in d_cosim |
+| flow, routing, KLayout DRC and antenna violations, unconstrained endpoints, routed-netlist test failures / setup slack slow, fast / hold slack slow, fast (project) | 0 / at least 0 | 0 / 37.5, 39.0 ns / 0.84, 0.24 ns | | OpenROAD, sky130hd |
+| flow_area (stretch) | reported | 2,310 um2 | | OpenROAD |
 | core_span, drawn core alone | 380 to 420 mV | 402.2 to 403.4 mV | ff_hot, ss_cold | extracted core |
 | area of farl_core | reported | 228,289 um2 | | layout |
 
 `signoff/farl_core.toml` ends SIGNOFF PASS. `signoff/farl.toml` ends SIGNOFF
-OPEN: every locked row is met, and the failing rows are the project rows
-step_settle (after three recorded attempts, doc/failures/14-step-tail.rst) and
-v0_hi (15 steps of at most 0.2 % reach +3 % only if every step is exactly
-0.2 %, doc/part5_trim_record.rst). Both stay in `signoff/pending`. The four
-planted faults (q2_open, w_p017_low, ladder_unit_misstrapped, trim_bit_order)
-are caught.
+OPEN: every locked row is met, and the one failing row is the project row
+step_settle (after three recorded attempts, doc/failures/14-step-tail.rst),
+which stays in `signoff/pending`. The four planted faults of farl.toml
+(q2_open, w_p017_low, trim_bit_order, trim_short_word) and the layout fault
+of farl_core.toml (ladder_unit_misstrapped) are caught.
 
 ## Using it
 
 Two commands set up a fresh machine and check it:
 
     make          # Python packages, then the whole circuit at typical: taps, span and tap errors
-    make check    # pytest, then `signoff run` on every configuration in signoff/
+    make check    # pytest beside `signoff run` on every configuration in signoff/
 
 `make check` draws the core first (`make layout`) and fits the model (`make
 model`). `make crossings` runs each block's shortest bench at the crossings of
@@ -135,17 +136,21 @@ the specification's ranges, outside CI (doc/crossings.rst). `make params`
 copies the fitted model cards into model/ for committing, and `make plots`
 redraws the datasheet's plots from a run folder (`RUN=build/signoff/farl`).
 
-The whole of `.ci/run` (packages, pytest, the layout and `signoff run` on both
-configurations, with the model fit) took 15 min 55 s on 8 cores in a clean-clone
-run of commit 5c7a865 on an otherwise idle machine, which gave the same figures
-and verdicts as the run above. pytest passed 223 tests, with one listed miss
-(xfail, in `signoff/pending`).
+The whole of `.ci/run` (packages, pytest beside the layout, the model fit and
+`signoff run` on both configurations) took 28 min 37 s on 8 cores in the
+clean-clone run of commit 396f4a6 named above (24 min 12 s for commit
+35b8093 on the same machine an hour earlier, with more work in its benches).
+That is over the 20 minutes that CI is held to, and stays open in
+`signoff/pending` (ci_time) with its cause: nearly every operating point and
+sweep point of the extracted core falls back to gmin stepping
+(doc/failures/36-sweep-warm-start.rst). pytest passed 344 tests, with one
+listed miss (xfail, in `signoff/pending`).
 
 The project needs the sign-off command `signoff` (`signoff help`), ngspice 45,
 Icarus Verilog 13, OpenVAF, Magic, Netgen, KLayout, OpenROAD, Yosys, the
 OpenROAD-flow-scripts under `$FLOW_HOME` and the sky130A kit under
 `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed
-off. What is still open (two project rows, listed test misses and a project aim) is listed in
+off. What is still open (a project row, the CI time, a listed test miss, the routed register's LVS, a project aim and what is not yet built) is listed in
 `signoff/pending`, which CI prints.
 
 ## Layout
