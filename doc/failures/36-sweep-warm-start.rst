@@ -17,12 +17,16 @@ every point, even in 0.01 C steps. A single nfet, resistor or pnp of the kit,
 and the start-up's pfet into four pnp, keep it. The same drift deck run by
 hand without the ``.spiceinit`` that signoff writes (so without
 ``ngbehavior=hsa``) needed gmin stepping only twice in seven points (1220
-iterations against 3883), so the HSPICE compatibility mode is the likely
-cause; it cannot be dropped, because the kit needs it at ss_cold (a negative
-Pclm otherwise). In the code sweep the warm start fails at every code step
-with or without that mode: the bit ties flip the DAC's decoder and switches at
-once, and even steps of 1/16 code with the bits ramped left 85 of 1009 points
-to gmin stepping. An ``rshunt`` of 1e13 ohm or ``bypass=0`` changed nothing.
+iterations against 3883), but that is no finding: without the mode the kit's
+``.option scale`` is not applied (its "Scale is set to 1e-06" notes are
+missing), so the devices are another circuit, and its span wanders by 25 uV
+from point to point. The mode cannot be dropped anyway (the kit needs it at
+ss_cold, where BSIM4 stops on a negative Pclm otherwise), and setting
+``ngbehavior`` in the deck's control section changed nothing.
+In the code sweep the warm start fails at every code step,
+where the bit ties flip the DAC's decoder and switches at once (runs with
+ramped bits were made without the mode, so they are left out here). In the
+drift deck an ``rshunt`` of 1e13 ohm or ``bypass=0`` changed nothing.
 
 **Fix, first attempt (commit 35b8093).** KLU in the decks that cost most
 (function, dc, drift, enable, startup, step, kick, trim_load, trim_steps): the
@@ -50,6 +54,6 @@ after it against 50 s before it.
 
 **Still open.** The CI time stays in ``signoff/pending`` (ci_time). KLU in the
 trim bench's decks saved nothing (one trimmed deck took 12.4 s with and
-without it). What is
-left is the warm start itself, under the compatibility mode, and the per-run
-cost of about 420 runs, each parsing the kit and the extracted core.
+without it). What is left is the warm start itself, whose cause was not
+found, and the per-run cost of about 420 runs, each parsing the kit and the
+extracted core.
