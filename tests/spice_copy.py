@@ -62,7 +62,11 @@ def copy_design(target, decks):
     (target / "benches").mkdir()
     for path in sorted((ROOT / "design").glob("*.sp")):
         shutil.copy(path, target / "design" / path.name)
-    for name in ["tapload.sp", *(Path(deck).name for deck in decks)]:
+    # each deck with the bench files it includes (tap loads, code ties)
+    names = {Path(deck).name for deck in decks}
+    for deck in decks:
+        names.update(re.findall(r"(?im)^\s*\.include\s+\$ROOT/benches/(\w+\.sp)\s*$", (ROOT / deck).read_text()))
+    for name in sorted(names):
         shutil.copy(ROOT / "benches" / name, target / "benches" / name)
 
 
