@@ -360,7 +360,7 @@ its new one (trim record).
 The steps below come from the trim_steps testbench: both DACs stepped
 together through all 64 codes in one sweep of the whole circuit, 30 mismatch
 samples at tt, each step in % of the sample's mid-scale value, judged as 3
-sigma about the mean (CI run named under Results). Without mismatch the span
+sigma about the mean (CI run named under Results). Without mismatch (trim record) the span
 step is 0.137 % and the V0 step 0.102 % at tt.
 
 .. list-table::

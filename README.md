@@ -138,8 +138,9 @@ redraws the datasheet's plots from a run folder (`RUN=build/signoff/farl`).
 
 The whole of `.ci/run` (packages, pytest beside the layout, the model fit and
 `signoff run` on both configurations) took 28 min 37 s on 8 cores in the
-clean-clone run of commit 396f4a6 named above (24 min 12 s for commit
-35b8093 on the same machine an hour earlier, with more work in its benches).
+clean-clone run of commit 396f4a6 named above, and 28 min 17 s for commit
+3539450 (the same figures, every row's value equal); 24 min 12 s for commit
+35b8093 on the same machine earlier, with more work in its benches.
 That is over the 20 minutes that CI is held to, and stays open in
 `signoff/pending` (ci_time) with its cause: nearly every operating point and
 sweep point of the extracted core falls back to gmin stepping
