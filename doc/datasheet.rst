@@ -284,12 +284,16 @@ come from the CI run named under Results.
 The V0 buffer has cascode compensation, so the gate of its output device
 keeps following the supply above the loop's crossover, and a supply step moves
 the span by about 2 mV for tens of ns. The buffer itself is back within 0.1 %
-of span in under 30 ns. What remains is a slow tail of the core current: after
-a step up, every tap and v0ref sit up to 1.3 mV low at ss_cold and come back
-with the core loop's time constant (about 2.4 us). The down step settles in
-under 0.11 us at every corner. The trim DACs' feed and switch rail add a
-little to pg, and with each tap's own load the tail at ff_hot reaches 2.00
-us (1.998 us, inside the row). The tail comes from the error amplifier's input
+of span in under 30 ns. What remains is a slow tail of the core current. At
+tt and ss_cold it follows the step up: every tap and v0ref sit up to 1.3 mV
+low at ss_cold and come back with the core loop's time constant (about 2.4
+us), while the step down settles in under 0.11 us. At ff_hot the tail follows
+the step down instead: inside the supply range, a step from 1.98 V down to
+1.93 V is the slow one and the step back up settles quickly. The testbench
+steps up from the corner's supply and back, so its ff_hot figure, 2.00 us
+(1.998 us, inside the row), is for a step from 1.98 V up to 2.03 V, above the
+supply range; the trim DACs' feed and switch rail add a little to pg there,
+as does each tap's own load. The tail comes from the error amplifier's input
 pair, whose well is on vdd, and from pg's wiring capacitance to the
 substrate. The attempts to remove it are in the start-up and step tail record,
 and the row step_settle stays open.
@@ -354,8 +358,14 @@ mid-scale (100000) adds nothing and each code step is a fixed fraction of the
 core current. Both DACs are NMOS units on a gate node of their own, fed from
 pg; the top three bits are thermometer coded into seven segments of 8 units,
 and the switches swing between vss and a rail (vc) held by one core unit of
-current and 1 pF, so a code change moves every tap from its old value towards
-its new one (trim record).
+current and 1 pF, so a one-step change, even through the MSB carry where the
+most switches change over, moves every tap from its old value towards its new
+one, leaving the band between them by at most 0.027 % of span (trim record;
+the table below, row trim_load_excursion). A change of both codes by many
+steps does not: V0 settles before the span, which first moves the wrong way,
+so a tap can pass its new value before it settles (w_n318, by far the most,
+when both codes move the same way), and such a change settles more slowly
+than the carry.
 
 The steps below come from the trim_steps testbench: both DACs stepped
 together through all 64 codes in one sweep of the whole circuit, 30 mismatch
@@ -529,9 +539,13 @@ its reset and not from whatever its flops powered up in. The taps follow a
 load edge at once: after a one-step change through the MSB carry, where the
 most switches change over, every tap is within 0.1 % of span of its final
 value 1.56 us after the code pins change at the worst corner (ss_cold,
-trim_load testbench, table in the trim section). Larger code changes were
-not timed on their own; the co-simulation loads the example word below and
-judges the taps about 59 us after its load edge (row cosim_step).
+trim_load testbench, table in the trim section). Larger code changes are
+not timed by a testbench of their own. Such a change carries the taps out of
+the band between their old and new values, w_n318 past its new value when
+both codes move the same way, by more than the tolerance that the carry
+meets, and it settles more slowly than the carry, so the taps are to be used
+only once they have settled. The co-simulation loads the example word below
+and judges the taps about 59 us after its load edge (row cosim_step).
 
 .. list-table::
    :header-rows: 1
@@ -637,12 +651,14 @@ voltage source behind its own output resistance:
 
     v_tap = V0(T, vdd) + r_tap x span(T, vdd)
 
-    span(T, vdd) = s0 (1 + a dT + b dT^2)(1 + p (vdd - 1.8))(1 + ks (span_code - 16))
+    span(T, vdd) = s0 (1 + a dT + b dT^2)(1 + p (vdd - 1.8))(1 + ks (span_code - 32))
 
-    V0(T, vdd) = v00 (1 + v0a dT + v0b dT^2)(1 + v0p (vdd - 1.8))(1 + kv (v0_code - 16))
+    V0(T, vdd) = v00 (1 + v0a dT + v0b dT^2)(1 + v0p (vdd - 1.8))(1 + kv (v0_code - 32))
 
-with dT = T - 27 C. The supply draws idd0 + gdd (vdd - 1.8). The en and code
-pins are inputs that draw no current and read high above half the supply.
+with dT = T - 27 C, and each code read as a number from 0 to 63, so that
+mid-scale (100000) is 32 and leaves both factors at 1. The supply draws
+idd0 + gdd (vdd - 1.8). The en and code pins are inputs that draw no current
+and read high above half the supply.
 With en low every tap goes to vss and the model draws no supply current. The
 model holds no noise, no dynamics and no start-up, and is valid only inside
 the operating conditions above.
