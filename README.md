@@ -140,7 +140,10 @@ The whole of `.ci/run` (packages, pytest beside the layout, the model fit and
 `signoff run` on both configurations) took 28 min 37 s on 8 cores in the
 clean-clone run of commit 396f4a6 named above, and 28 min 17 s for commit
 3539450 (the same figures, every row's value equal); 24 min 12 s for commit
-35b8093 on the same machine earlier, with more work in its benches.
+35b8093 on the same machine earlier, with more work in its benches. A
+clean-clone run of commit d2294a7 on 2026-12-24, whose changes since are in
+the documents alone, took 35 min 12 s with every row's value equal to the
+run named above, so the time varies by several minutes from run to run.
 That is over the 20 minutes that CI is held to, and stays open in
 `signoff/pending` (ci_time) with its cause: nearly every operating point and
 sweep point of the extracted core falls back to gmin stepping
