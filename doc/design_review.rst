@@ -481,9 +481,8 @@ Findings from the drawn core, the model and the datasheet
        to 60 s a sample with KLU, noopiter and itl2=10), and CI stays over
        its 20 minutes (pending ci_time, failure note 36)
    * - RV22
-     - Datasheet: model codes centred at 16, every code change called
-       monotonic, ff_hot step tail put on the up step.
-     - Centred at 32; monotonic for one step only; ff_hot tail on the down
-       step.
-     - datasheet text
+     - Datasheet: model codes centred at 16, all code changes monotonic,
+       ff_hot step tail on the up step.
+     - Centred at 32; monotonic for one step; ff_hot tail on the down step.
+     - model source; scratch step and trim_load runs (commit d2294a7)
      - corrected

@@ -143,7 +143,7 @@ clean-clone run of commit 396f4a6 named above, and 28 min 17 s for commit
 35b8093 on the same machine earlier, with more work in its benches. A
 clean-clone run of commit d2294a7 on 2026-12-24, whose changes since are in
 the documents alone, took 35 min 12 s with every row's value equal to the
-run named above, so the time varies by several minutes from run to run.
+run named above, 6 min 55 s more than the run of 3539450 for the same circuit.
 That is over the 20 minutes that CI is held to, and stays open in
 `signoff/pending` (ci_time) with its cause: nearly every operating point and
 sweep point of the extracted core falls back to gmin stepping
